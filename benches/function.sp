@@ -1,0 +1,25 @@
+ricker-tx carrier at -35 dBm
+.include circuits/pa_core.spice
+.include circuits/ricker_tx.spice
+
+* SUPPLY AND BIAS
+vsup sup 0 {vdd}
+lbond sup bond 0.5n
+rbond bond vcc 0.2
+iref iref 0 dc 100u
+rref iref 0 1meg
+
+* DRIVE
+* 11.25 mV peak EMF behind 50 ohm is -35 dBm available, ramped over 100 ps
+venv env 0 pwl(0 0 100p 11.25m)
+bdrive src 0 v = v(env) * sin(2 * 3.14159265358979 * 61.5e9 * time)
+rsrc src rfin 50
+rload rfout 0 50
+xdut rfin rfout vcc iref 0 ricker_tx
+
+.control
+set num_threads=1
+tran 0.254p 2n 0 0.254p
+write function.raw v(rfout) v(env)
+.endc
+.end

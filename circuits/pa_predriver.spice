@@ -1,0 +1,22 @@
+* pa_predriver
+.subckt pa_predriver b c ib gnd
+
+* STAGE
+xq1 c b gnd gnd npn13G2 Nx=4   ; 8 emitters in all, 4 mA at the reference density
+xq2 c b gnd gnd npn13G2 Nx=4
+
+* REFERENCE
+xqref ib bref gnd gnd npn13G2 Nx=1   ; one emitter at 0.5 mA sets the 1:8 ratio
+xrref ib bref gnd rppd w=1u l=8.14u   ; 8 x R_B, so both base drops are equal
+xcref ib gnd cap_cmim w=30u l=30u   ; 1.35 pF, 2 ohm at 61.5 GHz
+
+* BASE FEED
+* R_B is eleven times the stage input (21 to 24 ohm at 61.5 GHz) and lifts the idle
+* drop by under 4 mV even at the stage's own 1 dB compression.
+xrb ib b gnd rppd w=1u l=0.78u   ; R_B = 270 ohm
+
+* WIRE LOADS
+xcwb b gnd cparasitic c=3f   ; about 30 um of feed from the input match
+xcwc c gnd cparasitic c=3f   ; collector strap and feed to the interstage choke
+
+.ends pa_predriver
