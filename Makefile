@@ -31,5 +31,10 @@ check: test signoff
 sparams stability function quiescent compress: venv
 	signoff sim signoff/ricker_tx.toml $@ --corner typ
 
+# LOAD PULL
+# Outside CI. Rewrites doc/loadpull.png and prints the chosen load.
+loadpull: venv
+	signoff sim benches/loadpull.toml loadpull --corner typ
+
 clean:
 	rm -rf build

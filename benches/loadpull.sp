@@ -4,21 +4,25 @@ ${supply}
 .include ${netlist}
 .param f0=61.5e9
 
-* TRAP OF THE OUTPUT MATCH
-.subckt loadpull_trap c gnd
-${trap}
-.ends loadpull_trap
-
 * COLLECTOR WIRING OF THE OUTPUT STAGE
 .subckt loadpull_wiring arr_c c
 ${wiring}
 .ends loadpull_wiring
 
 * FIXED PART OF THE TUNER
+* Each harmonic path passes its harmonic to a copy of the output match and is a large
+* reactance elsewhere, so the collector sees the match's own 2f0 and 3f0 terminations.
 * The ideal choke carries a 200 ohm damper so that the collector does not ring at the
-* start of the drive. Its admittance at f0 is taken out of the load branch.
+* start of the drive. The admittance of this part at f0 is taken out of the load branch.
 .subckt loadpull_fixed c vcc gnd
-xtrap c gnd loadpull_trap
+lsecond c second1 ${harmonic_l}
+csecond second1 second ${second_c}
+xmatchsecond second secondrf vcc gnd pa_match_out
+rportsecond secondrf gnd 50
+lthird c third1 ${harmonic_l}
+cthird third1 third ${third_c}
+xmatchthird third thirdrf vcc gnd pa_match_out
+rportthird thirdrf gnd 50
 lchoke vcc c 300p
 rdamp vcc c 200
 .ends loadpull_fixed
@@ -41,7 +45,7 @@ ibase 0 b dc 0 ac 1
 
 * TUNER
 * The load branch resonates at f0 through 1 nH, so it sets the fundamental load alone
-* and is nearly open at DC and at 2f0, where the trap dominates.
+* and is nearly open at DC and at the harmonics.
 vprobe c load dc 0
 xfixed load vcc 0 loadpull_fixed
 rload load branch ${load_r}
@@ -63,7 +67,7 @@ set num_threads=1
 set filetype=binary
 op
 write op.raw v(ib) v(b) v(c) i(vprobe) i(vsupply)
-ac lin 3 61.5e9 123e9
+ac lin 5 61.5e9 184.5e9
 write ac.raw v(checkarray) v(check) v(b)
 tran 0.25p ${stop} ${start} 0.25p
 write tran.raw v(c) v(xout.arr_c) i(vprobe) v(ib) v(b) i(vsupply)

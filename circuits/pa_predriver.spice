@@ -1,13 +1,13 @@
-* pa_predriver
 .subckt pa_predriver b c ib gnd
 
 * STAGE
-xq1 c b gnd gnd npn13G2 Nx=4   ; 8 emitters in all, 4 mA at the reference density
-xq2 c b gnd gnd npn13G2 Nx=4
+* One unit at 4 mA runs at twice the density of the output array, which buys 1.5 dB
+* of available gain at 61.5 GHz over two units at the same current.
+xq1 c b gnd gnd npn13G2 Nx=4   ; 4 emitters, 4 mA at the reference density
 
 * REFERENCE
-xqref ib bref gnd gnd npn13G2 Nx=1   ; one emitter at 0.5 mA sets the 1:8 ratio
-xrref ib bref gnd rppd w=1u l=8.14u   ; 8 x R_B, so both base drops are equal
+xqref ib bref gnd gnd npn13G2 Nx=1   ; one emitter at 1 mA sets the 1:4 ratio
+xrref ib bref gnd rppd w=1u l=3.9u   ; 4 x R_B, so both base drops are equal
 xcref ib gnd cap_cmim w=30u l=30u   ; 1.35 pF, 2 ohm at 61.5 GHz
 
 * BASE FEED
