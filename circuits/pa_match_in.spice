@@ -2,11 +2,12 @@
 
 * PORT TERMINATION
 * Keeps |S11| under 0.95 down to 1 GHz, where the DC block leaves the port almost lossless
-xrterm rf term gnd rsil w=2u l=13u        ; 50 ohm
-xlterm term gnd ind_q15 l=1n              ; opens the termination in band, about 0.1 dB
+xrterm rf term gnd rsil w=2u l=13u             ; 50 ohm
+xlterm term gnd ind_q15 l=1n                   ; opens the termination in band, about 0.1 dB
 
 * MATCH
-xcshunt rf gnd cap_cmim w=7.2u l=7.2u     ; 79 fF, with lseries lifts the base to 50 ohm
-xcblock rf series cap_cmim w=33.9u l=33.9u ; 1.7 pF DC block, 1.5 ohm in band
-xlseries series b ind_q15 l=136p          ; tunes out the base capacitance
+xcshunt rf gnd cap_cmim w=3.53u l=3.53u        ; 19 fF, trims S11 across the band
+xcblock rf series cap_cmim w=11.41u l=11.41u   ; 197 fF DC block, series arm of the match
+xlseries series damp ind_q15 l=157p            ; tunes out the pre-driver base capacitance
+xrdamp damp b gnd rsil w=4u l=12.54u           ; 24 ohm, lifts the 4 ohm base resistance and damps the input loop
 .ends pa_match_in

@@ -16,7 +16,8 @@ xtrapc trap gnd cap_cmim w=9.9u l=9.9u
 * it keeps the port out of the collector's termination.
 xlseries c mid ind_q15 l=18.2p
 xlshunt mid shunt ind_q15 l=21.8p
-xcshunt shunt gnd cap_cmim w=7.4u l=7.4u
+xcshunt shunt arm cap_cmim w=7.4u l=7.4u
+xrarm arm gnd gnd rsil w=5u l=1u                     ; 3 ohm, keeps |S22| under 0.95 where the arm resonates
 xcblock mid rf cap_cmim w=6.2u l=6.2u                ; DC block, part of the match
 
 * PORT TERMINATION
