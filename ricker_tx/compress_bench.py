@@ -37,8 +37,11 @@ SEARCH_HOLD = 1e-9
 BRACKET_HALF_DB = 0.5
 RECENTRED_HALF_DB = 0.25
 FINAL_RUNS = 3
+# The output collector is read on the array side of its wiring inductance, where the
+# whole waveform, harmonics included, stands across the devices.
+COLLECTOR = "v(xdut.xcore.xoutput.arr_c)"
 SAVED = ["v(rfout)", "v(rfin)", "v(src)", "v(sup)", "i(vsup)",
-         "v(xdut.out_c)", "v(xdut.drv_c)", "v(xdut.drv_b)"]
+         COLLECTOR, "v(xdut.drv_c)", "v(xdut.drv_b)"]
 ERROR_PATTERN = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix"
                            r"|cannot find|unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
 
@@ -130,7 +133,7 @@ def measure(plot, levels, guard=True, full=True):
             continue
 
         window = dict(frequency=FREQUENCY, periods=compress.PERIODS, end=level.end)
-        extra["vc_peak"].append(fft.peak(time, plot["v(xdut.out_c)"], **window))
+        extra["vc_peak"].append(fft.peak(time, plot[COLLECTOR], **window))
         extra["vc_drv_peak"].append(fft.peak(time, plot["v(xdut.drv_c)"], **window))
         extra["drv_b"].append(abs(fft.harmonic(time, plot["v(xdut.drv_b)"], **window)))
         extra["drv_c"].append(abs(fft.harmonic(time, plot["v(xdut.drv_c)"], **window)))

@@ -72,7 +72,7 @@ def synthetic_plot(steps, gain_db=15.0, saturation=0.6):
         "v(src)": envelope * carrier,
         "v(sup)": np.full(time.size, 1.2),
         "i(vsup)": np.full(time.size, -10e-3),
-        "v(xdut.out_c)": 1.2 + 2 * output * carrier,
+        "v(xdut.xcore.xoutput.arr_c)": 1.2 + 2 * output * carrier,
         "v(xdut.drv_c)": 1.2 + 0.5 * output * carrier,
         "v(xdut.drv_b)": 0.85 + envelope * carrier / 2,
     }
@@ -167,7 +167,7 @@ def fake_simulator(saturation_of, runs):
         output = gain * envelope / (1 + (gain * envelope / saturation) ** 4) ** 0.25
         columns = {"time": time, "v(rfout)": output * carrier, "v(rfin)": envelope * carrier / 2,
                    "v(src)": envelope * carrier, "v(sup)": np.full(time.size, 1.2),
-                   "i(vsup)": np.full(time.size, -10e-3), "v(xdut.out_c)": 1.2 + 2 * output * carrier,
+                   "i(vsup)": np.full(time.size, -10e-3), "v(xdut.xcore.xoutput.arr_c)": 1.2 + 2 * output * carrier,
                    "v(xdut.drv_c)": 1.2 + 0.5 * output * carrier,
                    "v(xdut.drv_b)": 0.85 + envelope * carrier / 2}
         data = np.column_stack(list(columns.values()))
