@@ -29,34 +29,40 @@ First round
      - serious
      - Each RF port carries a shunt rsil of about 50 ohm in series with a 1 nH ind_q15 on its
        outer side (``pa_match_in``, ``pa_match_out``).
-     - mu row at every corner (stability bench); the sparams bench prints the largest |S11| and
-       |S22| from 1 to 130 GHz
+     - mu row at every corner (stability bench), met on the schematic. The sparams bench
+       prints the largest |S11| and |S22| from 1 to 130 GHz
    * - 2
      - The output collector exceeds 1.6 V at P1dB and 1.32 V, because a 2f0 current into the
        array's own capacitance adds to the fundamental swing.
      - serious
      - The 0.28 V budget covers the whole waveform. A series trap (cap_cmim and ind_q15) shorts
        2f0 at the output collector, and vc_peak is the peak of the whole waveform.
-     - vc_peak row at every corner at 1.32 V (compress bench)
+     - vc_peak row at every corner at 1.32 V (compress bench), read at ``arr_c`` on the array
+       side of the collector wiring, met on the schematic
    * - 3
      - A load pull at 1.2 V picks about 13.7 ohm, which peaks at 1.72 V at 1.32 V, and its tuner
        gives harmonic loads that the output network does not.
      - serious
      - Power contours at 1.2 V, peak contours at 1.32 V. The tuner sweeps the fundamental only and
        keeps the 2f0 trap of ``pa_match_out`` at the collector.
-     - ``make loadpull``; the vc_peak row confirms the load with the real network
+     - ``make loadpull``; the vc_peak row confirms the load with the real network. The load
+       pull still drives every load at a fixed 0 dBm, which chose too low a load; the network
+       now presents a load found by sweeping the stage to its own P1dB (``doc/failures``),
+       and the load pull's own fix is in ``signoff/pending``
    * - 4
      - Gain at slow_hot is about 8 dB under typical, not 4, so S21 at slow_hot misses 13 dB.
      - serious
      - The typical gain is set near 25 dB so that slow_hot keeps about 17 dB. mu is checked at
        fast_cold, where the gain is highest.
-     - s21_center, s21_band and gain_tran at slow_hot; mu at fast_cold
+     - s21_center, s21_band and gain_tran at slow_hot, met on the schematic; mu at fast_cold.
+       The pre-driver and driver had to move to twice the current density to keep this margin
    * - 5
      - The driver compresses with the output stage, so op1db at slow_hot falls under 2 dBm.
      - serious
      - The driver runs at 12 mA (24 emitters) and the pre-driver at 4 mA (8 emitters), each kept
        4 dB clear of its own compression at the amplifier's P1dB.
-     - op1db at slow_hot; the compress bench prints the driver's margin and collector peak
+     - op1db at slow_hot, not met. The compress bench prints the driver's collector peak and
+       margin, and the driver still compresses about 0.4 dB at the amplifier's P1dB
    * - 6
      - HBT self-heating (5.2 ns) outlasts a short settling time, so P1dB and vc_peak are read at a
        junction temperature that CW operation never has.
@@ -69,7 +75,7 @@ First round
      - moderate
      - Staircase sweeps on a 2 dB grid with a few refined levels near P1dB. Budgets of 3 min for a
        compress run, fault reruns counted.
-     - CPU times measured at typ and recorded in the README
+     - CPU times of one run of each bench at typ, recorded in the README
    * - 8
      - An unscaled reference resistor moves the output idle current too little to push any model
        row over its limit, so such a planted model fault cannot fire.
@@ -123,5 +129,20 @@ Second round
      - serious
      - ``pa_output`` carries ind_q15 elements for the collector wiring and each bypass feed, the
        trap is tuned with them present, and vc_peak is read on the array side of that wiring.
-     - vc_peak row; the wiring values are to be sized from the drawn core, listed in
-       ``signoff/pending`` with the core
+     - vc_peak row, read at ``arr_c``. The base and ground wiring are not modelled yet and the
+       estimated values are to be sized from the drawn core, both listed in ``signoff/pending``
+
+Changes since the review
+------------------------
+
+Three changes moved the plan's bias. They have not had the same independent review, and that
+review is listed in ``signoff/pending``.
+
+- The pre-driver (one Nx = 4 unit) and the driver (three units) run at twice the output
+  array's current density, with their references at 1 mA, for 1.5 dB more gain a stage.
+- The output array runs at 20 mA, with its reference at 0.625 mA, and sees 4.5 ohm.
+- The mirror runs from its own filtered rail, and the interstage chokes return to local rails
+  behind feed resistors, to break two reverse paths that made the first cut oscillate.
+
+The higher reference currents raise their Vbe, so the mirror at slow_cold delivers 6 to 9% less
+than set. Quiescent power at typ is 47.8 mW against the specification's 50 mW.

@@ -13,7 +13,9 @@ the middle of the range the outputs see, and L went from 1 um to 1.5 um. The err
 2.6% at slow_cold. The kit's model keeps |Vdsat| above 0.1 V (about five thermal voltages) at
 any width, so the 0.1 V target of the plan is not met as the model reports it.
 
-The pre-driver and driver references later moved to 1 mA, which raises their Vbe by about
-18 mV, and the filtered mirror rail drops another 10 mV. At slow_cold those two references now
-get about 6% less than set. The quiescent bench at typ and the compress bench at every corner
-run with that error.
+The pre-driver and driver references later moved to 1 mA and the output reference to
+0.625 mA, which raises their Vbe by up to 18 mV, and the filtered mirror rail drops another
+10 mV. In a scratch operating point at slow_cold the three references get 6, 7 and 9% less
+than set, and the output units run at 2.36 mA against 2.5 mA. Every corner of the benches runs
+with that error. The mirror needs more headroom or a lower-Vdsat output device, and the case is
+kept in the crossings row of `signoff/pending`.
