@@ -17,7 +17,7 @@ $(VENV)/.installed: requirements.txt
 
 # TESTS
 test: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # SIGN-OFF
 # Each configuration runs whole, then the open items are printed.

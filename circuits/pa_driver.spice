@@ -12,8 +12,9 @@ xrref ib bref gnd rppd w=2u l=9.9u   ; 12 x R_B, so both base drops are equal
 xcref ib gnd cap_cmim w=30u l=30u   ; 1.35 pF, 2 ohm at 61.5 GHz
 
 * BASE FEED
-* R_B is sixteen times the stage input (5 to 7 ohm at 61.5 GHz). It is drawn 2 um wide
-* so that the short body stays above the minimum length.
+* R_B is about five times the three-unit stage's input at 61.5 GHz (near 24 ohm), not ten
+* times, and the matches were tuned with it in place. It is drawn 2 um wide so that the
+* short body stays above the minimum length.
 xrb ib b gnd rppd w=2u l=0.58u   ; R_B = 110 ohm
 
 * WIRE LOADS

@@ -11,8 +11,10 @@ xrref ib bref gnd rppd w=1u l=3.9u   ; 4 x R_B, so both base drops are equal
 xcref ib gnd cap_cmim w=30u l=30u   ; 1.35 pF, 2 ohm at 61.5 GHz
 
 * BASE FEED
-* R_B is eleven times the stage input (21 to 24 ohm at 61.5 GHz) and lifts the idle
-* drop by under 4 mV even at the stage's own 1 dB compression.
+* R_B is only about four times the one-unit stage's input at 61.5 GHz (near 68 ohm), not
+* ten times. It was kept from the two-unit stage, whose base current is the same, and the
+* matches were tuned with it in place. Its drop rose under 4 mV at the stage's own 1 dB
+* compression on the two-unit stage.
 xrb ib b gnd rppd w=1u l=0.78u   ; R_B = 270 ohm
 
 * WIRE LOADS

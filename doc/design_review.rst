@@ -2,7 +2,7 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was drawn, by reviewers who had no part in it and
-were given only the requirements and the plan. They worked concrete cases through it by hand and
+were given only the requirements and the plan (the ricker-tx architecture). They worked concrete cases through it by hand and
 reported only faults they could show. A second round of cases was later found by reading the plan
 and the specification. The plan was fixed in each case, and no limit of the specification was
 eased.
@@ -145,4 +145,6 @@ review is listed in ``signoff/pending``.
   behind feed resistors, to break two reverse paths that made the first cut oscillate.
 
 The higher reference currents raise their Vbe, so the mirror at slow_cold delivers 6 to 9% less
-than set. Quiescent power at typ is 47.8 mW against the specification's 50 mW.
+than set (a scratch operating point on the schematic). Quiescent power at typ is 47.8 mW
+against the specification's 50 mW, from the quiescent bench in the `signoff run` that the
+README's results table names.

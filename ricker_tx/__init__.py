@@ -1,1 +1,1 @@
-"""Measurement and model code of the ricker-tx power amplifier."""
+"""Measurement code of the ricker-tx power amplifier."""

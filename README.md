@@ -104,7 +104,7 @@ While designing, one bench runs at the typical corner with `make sparams` (or `s
 
 ## Benches
 
-| Bench | Form | What it runs | CPU of one run at typ | Plan's budget |
+| Bench | Form | What it runs | CPU of one run at typ | Budget in the architecture |
 |---|---|---|---|---|
 | sparams | deck and post | two AC runs from 1 to 130 GHz, `ricker_tx.sparams` | about 1 s | 10 s |
 | stability | command | S-parameters and six interstage probes, each inductor loss form, `ricker_tx.stability_bench` | about 3 s | 60 s |

@@ -26,3 +26,5 @@ supplies, the same matches gave mu of 1.04, as the cascade had predicted.
   40 GHz held 12 dB under the in-band gain.
 
 The stability bench (`make stability`, and `signoff run` at every corner) covers it.
+
+All figures in this note come from the schematic netlists, in `signoff sim` runs of the quiescent and stability benches and in scratch AC runs of the whole amplifier at typ and fast_cold.

@@ -14,3 +14,5 @@ The output stage was swept to its own P1dB at each load (table in `op1db-short.m
 load was moved to 4.5 ohm at the array, where the peak at the stage's P1dB is 1.54 V at 1.32 V.
 The load pull script itself still uses a fixed drive and is to be changed to find P1dB at each
 grid point.
+
+The figures come from `make loadpull` and the compress bench at typ, on the schematic netlists.

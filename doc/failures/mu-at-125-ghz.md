@@ -12,3 +12,5 @@ than 1/|S22|.
 ## Fix
 A 3 ohm rsil in series with the arm (`xrarm` in `pa_match_out`) bounds |S22| near 0.93 at
 resonance. It costs about 0.4 dB of gain in band.
+
+The figures come from the stability bench on the schematic netlists at fast_cold (`signoff sim signoff/ricker_tx.toml stability --corner fast_cold`).

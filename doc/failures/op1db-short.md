@@ -41,3 +41,5 @@ idle current in the driver.
 The row stays in `signoff/pending`. What is left to try: a lower-loss output match (a separate
 lossless shunt capacitor with a larger arm inductor), a driver at 16 mA paid for by a smaller
 pre-driver, and a load that tracks the collector peak at fast_cold rather than at typ.
+
+Attempt 1 is from the first whole `signoff run`, attempts 2 and 3 from `signoff sim signoff/ricker_tx.toml compress` at the named corners, and the stage table from scratch transient runs of the output stage alone at typ, all on the schematic netlists.

@@ -13,3 +13,5 @@ Several faults were met while the output stage and its load pull were set up.
   rises 3.2 mV, which is 10.7 times the base impedance and costs about 0.5 dB of gain.
 - A plain low-pass match presented a lossy low impedance at 2f0 that overrode the trap. The
   match's shunt arm now resonates near 2f0 and the trap is tuned to cancel the wiring.
+
+The figures come from `make loadpull` and scratch AC runs of the output stage on the schematic netlists at typ.

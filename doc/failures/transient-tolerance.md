@@ -11,3 +11,5 @@ transients that the HBT's thermal time constant needs.
 Every bench runs with reltol = 1e-4 (the `[spice]` options of the configuration, and the
 compress and load pull decks). With it, a step of T/64 agrees with reltol = 1e-5 to 0.02 dB.
 T/32 reads 0.06 dB low, so T/64 stays.
+
+The figures come from compress bench runs on a two-stage test circuit (`tests/cases/compress_standin.spice`), schematic.
