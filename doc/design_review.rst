@@ -63,6 +63,7 @@ First round
        4 dB clear of its own compression at the amplifier's P1dB.
      - op1db at slow_hot, not met. The compress bench prints the driver's collector peak and
        margin, and the driver still compresses about 0.4 dB at the amplifier's P1dB
+       (compress bench at typ and slow_hot, schematic)
    * - 6
      - HBT self-heating (5.2 ns) outlasts a short settling time, so P1dB and vc_peak are read at a
        junction temperature that CW operation never has.
@@ -139,7 +140,8 @@ Three changes moved the plan's bias. They have not had the same independent revi
 review is listed in ``signoff/pending``.
 
 - The pre-driver (one Nx = 4 unit) and the driver (three units) run at twice the output
-  array's current density, with their references at 1 mA, for 1.5 dB more gain a stage.
+  array's current density, with their references at 1 mA, for 1.5 dB more available gain a
+  stage (scratch AC runs of the stages, schematic).
 - The output array runs at 20 mA, with its reference at 0.625 mA, and sees 4.5 ohm.
 - The mirror runs from its own filtered rail, and the interstage chokes return to local rails
   behind feed resistors, to break two reverse paths that made the first cut oscillate.
