@@ -17,8 +17,8 @@ xmpre ib_pre iref supply supply sg13_lv_pmos w=240u l=1.5u ng=24 m=10
 + as=48.6p ad=45.6p ps=269.7u pd=249.1u   ; ten input units, 1 mA for the pre-driver reference
 xmdrv ib_drv iref supply supply sg13_lv_pmos w=240u l=1.5u ng=24 m=10
 + as=48.6p ad=45.6p ps=269.7u pd=249.1u   ; ten input units, 1 mA for the driver reference
-xmout ib_out iref supply supply sg13_lv_pmos w=300u l=1.5u ng=30 m=5
-+ as=60p ad=57p ps=332u pd=311.4u   ; 6.25 input units, 0.625 mA for a 20 mA output array
+xmout ib_out iref supply supply sg13_lv_pmos w=300u l=1.5u ng=30 m=10
++ as=60p ad=57p ps=332u pd=311.4u   ; 12.5 input units, 1.25 mA for a 20 mA output array
 
 * SUPPLY FILTER
 * The drain junctions of the wide output devices couple their rail into the reference

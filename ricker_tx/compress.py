@@ -14,7 +14,11 @@ TAU = 5.2e-9  # HBT thermal time constant
 RAMP = 100e-12
 SHORT_HOLD = 2 * TAU
 LONG_HOLD = 5 * TAU
-REFERENCE_DBM = -35.0
+# Class-AB compression here is soft, so -35 dBm is already a little compressed. The
+# small-signal gain comes from two lower levels that must agree.
+REFERENCE_LEVELS_DBM = (-55.0, -45.0)
+REFERENCE_AGREE_DB = 0.02
+GRID_START_DBM = -35.0
 GRID_DB = 2.0
 PERIODS = 16
 SETTLE_DB = 0.05
@@ -82,10 +86,10 @@ def staircase(steps, ramp=RAMP):
     return corners, levels
 
 
-def grid_levels(top_dbm, reference_dbm=REFERENCE_DBM, step_db=GRID_DB):
-    """Grid from the reference level up to the last point at or under top_dbm."""
-    count = int(np.floor((top_dbm - reference_dbm) / step_db + 1e-9)) + 1
-    return [reference_dbm + k * step_db for k in range(max(count, 1))]
+def grid_levels(top_dbm, start_dbm=GRID_START_DBM, step_db=GRID_DB):
+    """The reference levels, then the grid from start_dbm up to the last point at or under top_dbm."""
+    count = int(np.floor((top_dbm - start_dbm) / step_db + 1e-9)) + 1
+    return list(REFERENCE_LEVELS_DBM) + [start_dbm + k * step_db for k in range(max(count, 1))]
 
 
 # SETTLED FUNDAMENTAL
@@ -113,8 +117,23 @@ def _reference_index(pin_dbm, reference_dbm):
     return int(matches[0])
 
 
-def crossing(pin_dbm, gain_db, reference_dbm=REFERENCE_DBM, drop_db=COMPRESSION_DB):
-    """Input power where the gain first falls drop_db under its value at the reference.
+def small_signal_gain(pin_dbm, gain_db, references=REFERENCE_LEVELS_DBM, agree_db=REFERENCE_AGREE_DB):
+    """Mean gain of the reference levels and the index of the highest of them.
+
+    The levels must agree within agree_db, or the gain is not flat there and no P1dB is read.
+    """
+    indices = [_reference_index(pin_dbm, level) for level in references]
+    values = np.asarray(gain_db, dtype=float)[indices]
+    spread = float(np.max(values) - np.min(values))
+    if spread > agree_db:
+        levels = " and ".join(f"{level:g}" for level in references)
+        raise CompressionError(f"the gains at {levels} dBm differ by {spread:.3f} dB "
+                               f"(at most {agree_db:g} dB), so the small-signal gain is not flat there")
+    return float(np.mean(values)), max(indices)
+
+
+def crossing(pin_dbm, gain_db, references=REFERENCE_LEVELS_DBM, drop_db=COMPRESSION_DB):
+    """Input power where the gain first falls drop_db under the small-signal gain.
 
     Returns (pin, bracket) where bracket holds the indices of the levels on each side.
     The gain is interpolated by a monotone cubic through the levels near the bracket, so the
@@ -128,8 +147,8 @@ def crossing(pin_dbm, gain_db, reference_dbm=REFERENCE_DBM, drop_db=COMPRESSION_
         raise CompressionError("gain holds NaN or infinity")
     if np.any(np.diff(pin_dbm) <= 0):
         raise CompressionError("the levels must rise")
-    first = _reference_index(pin_dbm, reference_dbm)
-    drop = gain_db[first] - gain_db
+    gain_ss, first = small_signal_gain(pin_dbm, gain_db, references)
+    drop = gain_ss - gain_db
     beyond = np.flatnonzero((drop >= drop_db) & (np.arange(drop.size) > first))
     if beyond.size == 0:
         raise NoCompressionError(f"the gain falls at most {np.max(drop[first:]):.2f} dB up to "
@@ -146,12 +165,12 @@ def crossing(pin_dbm, gain_db, reference_dbm=REFERENCE_DBM, drop_db=COMPRESSION_
     return float(pin), (lower, upper)
 
 
-def compression_point(pin_dbm, pout_dbm, reference_dbm=REFERENCE_DBM):
+def compression_point(pin_dbm, pout_dbm, references=REFERENCE_LEVELS_DBM):
     """Input and output 1 dB compression points and the small-signal gain, all in dB(m)."""
     pin_dbm = np.asarray(pin_dbm, dtype=float)
     gain = np.asarray(pout_dbm, dtype=float) - pin_dbm
-    pin, bracket = crossing(pin_dbm, gain, reference_dbm)
-    gain_ss = float(gain[_reference_index(pin_dbm, reference_dbm)])
+    pin, bracket = crossing(pin_dbm, gain, references)
+    gain_ss, _ = small_signal_gain(pin_dbm, gain, references)
     return pin, pin + gain_ss - COMPRESSION_DB, gain_ss, bracket
 
 
@@ -161,7 +180,7 @@ def at_drive(pin_dbm, values, pin, bracket):
     return float(np.interp(pin, [pin_dbm[lower], pin_dbm[upper]], [values[lower], values[upper]]))
 
 
-def driver_margin(pin_dbm, base_amplitude, collector_amplitude, pin_p1db, reference_dbm=REFERENCE_DBM):
+def driver_margin(pin_dbm, base_amplitude, collector_amplitude, pin_p1db, references=REFERENCE_LEVELS_DBM):
     """Collector swing headroom of a stage at the amplifier's P1dB, in dB.
 
     Returns (margin, reached). When the stage's own voltage gain never falls 1 dB in the
@@ -172,7 +191,7 @@ def driver_margin(pin_dbm, base_amplitude, collector_amplitude, pin_p1db, refere
     gain = collector_db - 20 * np.log10(np.abs(base_amplitude))
     at_p1db = float(np.interp(pin_p1db, pin_dbm, collector_db))
     try:
-        pin_own, _ = crossing(pin_dbm, gain, reference_dbm)
+        pin_own, _ = crossing(pin_dbm, gain, references)
     except NoCompressionError:
         return float(collector_db[-1] - at_p1db), False
     return float(np.interp(pin_own, pin_dbm, collector_db) - at_p1db), True

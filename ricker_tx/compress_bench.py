@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ricker_tx import compress, fft, rawfile
+from ricker_tx import compress, fft, probes, rawfile
 from ricker_tx.compress import (FREQUENCY, LONG_HOLD, SHORT_HOLD, CompressionError,
                                 NoCompressionError, R0)
 
@@ -39,9 +39,13 @@ RECENTRED_HALF_DB = 0.25
 FINAL_RUNS = 3
 # The output collector is read on the array side of its wiring inductance, where the
 # whole waveform, harmonics included, stands across the devices.
-COLLECTOR = "v(xdut.xcore.xoutput.arr_c)"
+COLLECTOR = "v(xdut.core_out_c)"
+# A probe in a copy of the top level, between the array and its collector wiring, gives the
+# array's current and so the power that the output network receives.
+ARRAY_PROBE = ("core_out_c", "xwire_out_c")
+ARRAY_CURRENT = "i(v.xdut.vprobe_core_out_c)"
 SAVED = ["v(rfout)", "v(rfin)", "v(src)", "v(sup)", "i(vsup)",
-         COLLECTOR, "v(xdut.drv_c)", "v(xdut.drv_b)"]
+         COLLECTOR, "v(xdut.core_drv_c)", "v(xdut.core_drv_b)", ARRAY_CURRENT]
 ERROR_PATTERN = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix"
                            r"|cannot find|unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
 
@@ -69,8 +73,9 @@ def deck(header, netlist, circuits, levels_pwl, stop, tmax, raw_name, saved):
     lines += [f"+ {time:.6e} {value:.6e}" for time, value in levels_pwl]
     lines.append("+ )")
     lines.append("bdrive src 0 v = v(env) * sin(2*pi*61.5e9*time)")
+    saves = [re.sub(r"^i\((v\..*)\)$", r"\1#branch", name) for name in saved]
     lines += ["", f".options reltol={RELTOL:g}", "", ".control", "set num_threads=1", "set filetype=binary",
-              "save " + " ".join(saved),
+              "save " + " ".join(saves),
               f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
               f"write {raw_name}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -119,7 +124,8 @@ def measure(plot, levels, guard=True, full=True):
     output = plot["v(rfout)"]
     pin = np.array([level.pin_dbm for level in levels])
     pout = []
-    extra = {key: [] for key in ("vc_peak", "vc_drv_peak", "drv_b", "drv_c", "pdc", "pin_delivered")}
+    extra = {key: [] for key in ("vc_peak", "vc_drv_peak", "vc_drv_trough", "drv_b", "drv_c", "pdc",
+                                 "pin_delivered", "array_power", "array_fundamental", "array_dc")}
     if full:
         supply = plot["v(sup)"] * -plot["i(vsup)"]
         drive = plot["v(rfin)"] * (plot["v(src)"] - plot["v(rfin)"]) / R0
@@ -134,9 +140,15 @@ def measure(plot, levels, guard=True, full=True):
 
         window = dict(frequency=FREQUENCY, periods=compress.PERIODS, end=level.end)
         extra["vc_peak"].append(fft.peak(time, plot[COLLECTOR], **window))
-        extra["vc_drv_peak"].append(fft.peak(time, plot["v(xdut.drv_c)"], **window))
-        extra["drv_b"].append(abs(fft.harmonic(time, plot["v(xdut.drv_b)"], **window)))
-        extra["drv_c"].append(abs(fft.harmonic(time, plot["v(xdut.drv_c)"], **window)))
+        extra["vc_drv_peak"].append(fft.peak(time, plot["v(xdut.core_drv_c)"], **window))
+        extra["vc_drv_trough"].append(fft.trough(time, plot["v(xdut.core_drv_c)"], **window))
+        collector = fft.harmonic(time, plot[COLLECTOR], **window)
+        current = fft.harmonic(time, plot[ARRAY_CURRENT], **window)
+        extra["array_power"].append(0.5 * (collector * np.conj(current)).real)
+        extra["array_fundamental"].append(abs(current))
+        extra["array_dc"].append(-fft.average(time, plot[ARRAY_CURRENT], **window))
+        extra["drv_b"].append(abs(fft.harmonic(time, plot["v(xdut.core_drv_b)"], **window)))
+        extra["drv_c"].append(abs(fft.harmonic(time, plot["v(xdut.core_drv_c)"], **window)))
         extra["pdc"].append(fft.average(time, supply, **window))
         extra["pin_delivered"].append(fft.average(time, drive, **window))
     return Sweep(levels, pin, np.array(pout), {key: np.array(value) for key, value in extra.items()})
@@ -147,13 +159,13 @@ def measure(plot, levels, guard=True, full=True):
 def final_steps(estimate, half=BRACKET_HALF_DB, grid=True):
     """Levels of a final run: the 2 dB grid under the bracket, then the two long-held bracket levels."""
     lower = estimate - half
-    if lower < compress.REFERENCE_DBM + 0.5:
+    if lower < compress.GRID_START_DBM + 0.5:
         raise BenchError(f"input P1dB near {estimate:.2f} dBm is too close to the "
-                         f"{compress.REFERENCE_DBM:g} dBm reference level")
+                         f"{compress.GRID_START_DBM:g} dBm start of the grid")
     if grid:
         levels = [pin for pin in compress.grid_levels(lower) if pin < lower - 0.25]
     else:
-        levels = [compress.REFERENCE_DBM]
+        levels = list(compress.REFERENCE_LEVELS_DBM)
     return [(pin, SHORT_HOLD) for pin in levels] + [(lower, LONG_HOLD), (estimate + half, LONG_HOLD)]
 
 
@@ -171,12 +183,14 @@ def next_estimate(sweep):
 
 
 def write_table(path, sweep):
-    columns = ["pin_dbm", "pout_dbm", "gain_db", "vc_peak_v", "vc_drv_peak_v", "pdc_mw", "pin_delivered_mw"]
+    columns = ["pin_dbm", "pout_dbm", "gain_db", "vc_peak_v", "vc_drv_peak_v", "vc_drv_trough_v",
+               "array_mw", "array_dc_ma", "pdc_mw", "pin_delivered_mw"]
     rows = [",".join(columns)]
     for k, level in enumerate(sweep.levels):
         rows.append(",".join(f"{value:.5g}" for value in (
             level.pin_dbm, sweep.pout_dbm[k], sweep.pout_dbm[k] - level.pin_dbm,
-            sweep.extra["vc_peak"][k], sweep.extra["vc_drv_peak"][k],
+            sweep.extra["vc_peak"][k], sweep.extra["vc_drv_peak"][k], sweep.extra["vc_drv_trough"][k],
+            sweep.extra["array_power"][k] * 1e3, sweep.extra["array_dc"][k] * 1e3,
             sweep.extra["pdc"][k] * 1e3, sweep.extra["pin_delivered"][k] * 1e3)))
     path.write_text("\n".join(rows) + "\n")
 
@@ -198,11 +212,26 @@ def _environment():
     return folder, header, netlist
 
 
+def probed_circuits(folder, circuits):
+    """The circuit files with the top level replaced by a copy that carries the array probe."""
+    tops = [path for path in circuits
+            if re.search(r"^\.subckt\s+ricker_tx\b", path.read_text(), re.IGNORECASE | re.MULTILINE)]
+    if len(tops) != 1:
+        raise BenchError(f"{len(tops)} of the circuit files define ricker_tx, not one")
+    copy = folder / "ricker_tx_probed.spice"
+    try:
+        copy.write_text(probes.probed(tops[0].read_text(), [ARRAY_PROBE]))
+    except probes.ProbeError as error:
+        raise BenchError(f"{tops[0]}: {error}") from error
+    return [copy if path == tops[0] else path for path in circuits]
+
+
 def run(circuits, divisor):
     folder, header, netlist = _environment()
     for path in circuits:
         if not path.is_file():
             raise BenchError(f"{path}: no such circuit file")
+    circuits = probed_circuits(folder, circuits)
     tmax = 1 / FREQUENCY / divisor
     cpu = 0.0
 
@@ -244,6 +273,9 @@ def run(circuits, divisor):
         return compress.at_drive(final.pin_dbm, values, pin, bracket)
 
     pout_watts = 1e-3 * 10 ** (final.pout_dbm / 10)
+    if np.any(final.extra["array_power"] <= 0):
+        raise BenchError("the array delivers no power into its collector wiring at some level")
+    network_loss = 10 * np.log10(final.extra["array_power"] / pout_watts)
     pae = (pout_watts - final.extra["pin_delivered"]) / final.extra["pdc"]
     margin, reached = compress.driver_margin(final.pin_dbm, final.extra["drv_b"], final.extra["drv_c"], pin)
     if not reached:
@@ -257,6 +289,10 @@ def run(circuits, divisor):
         "pae_pct": 100 * at_p1db(pae),
         "gain_ss_db": gain_ss,
         "vc_drv_peak_v": at_p1db(final.extra["vc_drv_peak"]),
+        "vc_drv_trough_v": at_p1db(final.extra["vc_drv_trough"]),
+        "network_loss_db": at_p1db(network_loss),
+        "array_fundamental_ma": 1e3 * at_p1db(final.extra["array_fundamental"]),
+        "array_dc_ma": 1e3 * at_p1db(final.extra["array_dc"]),
         "drv_margin_db": margin,
     }
 

@@ -30,15 +30,24 @@ def harmonic(time, signal, frequency, periods=16, end=None, order=1, points_per_
     return 2.0 * np.mean(samples * phasor)
 
 
-def peak(time, signal, frequency, periods=16, end=None):
-    """Highest value of the waveform over the same window."""
+def _window(time, signal, frequency, periods, end):
     time = np.asarray(time, dtype=float)
     end = time[-1] if end is None else end
     start = end - periods / frequency
     if start < time[0] - 1e-18:
         raise WindowError("window starts before the run")
     inside = (time >= start) & (time <= end)
-    return float(np.max(np.asarray(signal)[inside].real))
+    return np.asarray(signal)[inside].real
+
+
+def peak(time, signal, frequency, periods=16, end=None):
+    """Highest value of the waveform over the same window."""
+    return float(np.max(_window(time, signal, frequency, periods, end)))
+
+
+def trough(time, signal, frequency, periods=16, end=None):
+    """Lowest value of the waveform over the same window."""
+    return float(np.min(_window(time, signal, frequency, periods, end)))
 
 
 def average(time, signal, frequency, periods=16, end=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ricker_tx import rawfile, sparams, stability
+from ricker_tx import probes, rawfile, sparams, stability
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "ricker_tx.spice"
@@ -18,9 +18,9 @@ CORE = ROOT / "circuits" / "pa_core.spice"
 PROBES = [
     ("pre_b", "xpredriver"),
     ("pre_c", "xmatch_12"),
-    ("drv_b", "xcore"),
+    ("drv_b", "xwire_drv_b"),
     ("drv_c", "xmatch_23"),
-    ("out_b", "xcore"),
+    ("out_b", "xwire_out_b"),
     ("out_c", "xmatch_out"),
 ]
 LOSS_FORMS = {0: "parallel", 1: "series"}
@@ -41,24 +41,10 @@ class BenchError(Exception):
 
 def probed_top(text):
     """Copy of the top level with a zero-volt probe and an injection source on each probe net."""
-    lines = text.splitlines()
-    for net, instance in PROBES:
-        hits = [index for index, line in enumerate(lines)
-                if line.split() and line.split()[0].lower() == instance]
-        if len(hits) != 1:
-            raise BenchError(f"instance {instance} not found once in the top level")
-        tokens = lines[hits[0]].split()
-        if tokens[1:].count(net) != 1:
-            raise BenchError(f"net {net} not found once on {instance}")
-        tokens[tokens.index(net, 1)] = f"{net}__right"
-        lines[hits[0]] = " ".join(tokens)
-
-    probes = []
-    for net, _ in PROBES:
-        probes.append(f"vprobe_{net} {net} {net}__right dc 0")
-        probes.append(f"iinject_{net} 0 {net} dc 0 ac 0")
-    end = max(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
-    return "\n".join(lines[:end] + probes + lines[end:]) + "\n"
+    try:
+        return probes.probed(text, PROBES, lambda net: [f"iinject_{net} 0 {net} dc 0 ac 0"])
+    except probes.ProbeError as error:
+        raise BenchError(str(error)) from error
 
 
 def with_loss_form(netlist, loss):

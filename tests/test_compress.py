@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from ricker_tx import compress
 from ricker_tx.compress import (FREQUENCY, NoCompressionError, TAU, UnsettledError)
@@ -14,15 +15,14 @@ def rapp_pout(pin_dbm, smoothness, saturation_dbm=2.0, gain_db=GAIN_DB):
     return pin_dbm + gain_db - (10 / smoothness) * np.log10(1 + ratio ** (2 * smoothness))
 
 
-def rapp_p1db(smoothness, saturation_dbm=2.0, gain_db=GAIN_DB, reference_dbm=-35.0):
-    """Closed form of the output power where the gain is 1 dB under its value at the reference."""
-    gain = 10 ** (gain_db / 20)
-    saturation = 10 ** (saturation_dbm / 20)
-    x_ref = gain * 10 ** (reference_dbm / 20) / saturation
-    x = ((1 + x_ref ** (2 * smoothness)) * 10 ** (smoothness / 10) - 1) ** (1 / (2 * smoothness))
-    pin = 20 * np.log10(x * saturation / gain)
-    gain_ref = rapp_pout(reference_dbm, smoothness, saturation_dbm, gain_db) - reference_dbm
-    return pin, pin + gain_ref - 1
+def rapp_p1db(smoothness, saturation_dbm=2.0, gain_db=GAIN_DB, references=compress.REFERENCE_LEVELS_DBM):
+    """Input and output power where the gain is 1 dB under its mean at the reference levels."""
+    def gain(pin):
+        return rapp_pout(pin, smoothness, saturation_dbm, gain_db) - pin
+
+    reference = np.mean([gain(level) for level in references])
+    pin = brentq(lambda level: gain(level) - (reference - 1), -60.0, 30.0, xtol=1e-9)
+    return pin, pin + reference - 1
 
 
 # COMPRESSION POINT
@@ -48,12 +48,46 @@ def test_rapp_with_refined_bracket(smoothness):
     assert bracket == (len(pin) - 2, len(pin) - 1)
 
 
-def test_small_signal_gain_comes_from_the_reference_level():
+def test_small_signal_gain_comes_from_the_reference_levels():
     pin = np.array(compress.grid_levels(-5.0))
     pout = rapp_pout(pin, 2.0, gain_db=23.0)
     _, _, gain, _ = compress.compression_point(pin, pout)
-    assert gain == pytest.approx(pout[0] + 35.0, abs=1e-9)
-    assert gain == pytest.approx(23.0, abs=0.01)
+    assert gain == pytest.approx((pout[0] + 55.0 + pout[1] + 45.0) / 2, abs=1e-9)
+    assert gain == pytest.approx(23.0, abs=0.001)
+
+
+def test_soft_curve_already_compressed_at_minus_35_dbm():
+    # Rapp with smoothness 1 is 0.1 dB down at -35 dBm here, so a reference taken at -35 dBm
+    # would read the point where the gain is 1.1 dB down.
+    smoothness, saturation = 1.0, 1.3
+    pin = np.array(compress.grid_levels(-5.0))
+    pout = rapp_pout(pin, smoothness, saturation)
+    drop_at_35 = GAIN_DB - (pout[2] - pin[2])
+    assert 0.09 < drop_at_35 < 0.11
+    expected_pin, expected_pout = rapp_p1db(smoothness, saturation)
+    pin_1db, pout_1db, gain, _ = compress.compression_point(pin, pout)
+    assert gain == pytest.approx(GAIN_DB, abs=0.01)
+    assert pout_1db == pytest.approx(expected_pout, abs=0.05)
+    assert pin_1db == pytest.approx(expected_pin, abs=0.1)
+    late_pin, _ = rapp_p1db(smoothness, saturation, references=(-35.0,))
+    assert late_pin - expected_pin > 0.3
+
+
+@pytest.mark.parametrize("skew_db", [0.03, -0.03])
+def test_reference_levels_that_disagree_fail(skew_db):
+    pin = np.array(compress.grid_levels(-5.0))
+    pout = rapp_pout(pin, 2.0)
+    pout[0] += skew_db
+    with pytest.raises(compress.CompressionError, match="not flat"):
+        compress.compression_point(pin, pout)
+
+
+def test_reference_levels_within_0_02_db_pass():
+    pin = np.array(compress.grid_levels(-5.0))
+    pout = rapp_pout(pin, 2.0)
+    pout[1] -= 0.015
+    _, _, gain, _ = compress.compression_point(pin, pout)
+    assert gain == pytest.approx(GAIN_DB - 0.0075, abs=0.001)
 
 
 def test_linear_sweep_never_compresses():
@@ -73,10 +107,10 @@ def test_sweep_stopping_short_of_1db_fails():
 
 def test_expansion_then_compression():
     pin = np.array(compress.grid_levels(-11.0))
-    gain = np.array([20.0, 20.1, 20.3, 20.6, 20.9, 21.0, 20.9, 20.5, 19.8, 18.6, 17.0, 15.0, 13.0])
+    gain = np.array([20.0, 20.0, 20.0, 20.1, 20.3, 20.6, 20.9, 21.0, 20.9, 20.5, 19.8, 18.6, 17.0, 15.0, 13.0])
     pin_1db, pout_1db, gain_ss, bracket = compress.compression_point(pin, pin + gain)
     assert gain_ss == 20.0
-    assert bracket == (8, 9)
+    assert bracket == (10, 11)
     assert -19.0 < pin_1db < -17.0
     assert pout_1db == pytest.approx(pin_1db + 19.0)
 
@@ -84,15 +118,15 @@ def test_expansion_then_compression():
 @pytest.mark.parametrize("first_dip", [1.5, 1.1])
 def test_first_crossing_counts_even_when_a_later_one_is_deeper(first_dip):
     pin = np.array(compress.grid_levels(-15.0))
-    drop = np.array([0, 0.2, 0.5, first_dip, 0.4, 0.2, 0.5, 1.8, 3.0, 4.0, 5.0])
+    drop = np.array([0, 0, 0, 0.2, 0.5, first_dip, 0.4, 0.2, 0.5, 1.8, 3.0, 4.0, 5.0])
     pin_1db, _, _, bracket = compress.compression_point(pin, pin + 20 - drop)
-    assert bracket == (2, 3)
-    assert pin[2] < pin_1db < pin[3]
+    assert bracket == (4, 5)
+    assert pin[4] < pin_1db < pin[5]
 
 
 def test_sweep_without_the_reference_level_fails():
     pin = np.array(compress.grid_levels(-5.0)) + 1.0
-    with pytest.raises(compress.CompressionError, match="-35"):
+    with pytest.raises(compress.CompressionError, match="-55"):
         compress.compression_point(pin, rapp_pout(pin, 2.0))
 
 
@@ -120,7 +154,7 @@ def stage(pin, knee_dbm):
 
 @pytest.mark.parametrize("knee_dbm", [-3.0, 1.0])
 def test_driver_margin(knee_dbm):
-    pin = np.arange(-35.0, -4.9, 0.25)
+    pin = np.concatenate([compress.REFERENCE_LEVELS_DBM, np.arange(-35.0, -4.9, 0.25)])
     base, collector = stage(pin, knee_dbm)
     amplifier_pin = -22.0
     own_pin, own_pout = rapp_p1db(2.0, saturation_dbm=knee_dbm, gain_db=10.0)
@@ -131,7 +165,7 @@ def test_driver_margin(knee_dbm):
 
 
 def test_driver_margin_beyond_the_sweep_is_a_lower_bound():
-    pin = np.arange(-35.0, -19.9, 0.5)
+    pin = np.concatenate([compress.REFERENCE_LEVELS_DBM, np.arange(-35.0, -19.9, 0.5)])
     base, collector = stage(pin, 10.0)
     margin, reached = compress.driver_margin(pin, base, collector, -24.0)
     assert not reached
@@ -171,8 +205,8 @@ def test_staircase_hold_too_short_for_two_windows_fails():
 
 
 def test_grid_levels():
-    assert compress.grid_levels(-28.5) == [-35.0, -33.0, -31.0, -29.0]
-    assert compress.grid_levels(-29.0) == [-35.0, -33.0, -31.0, -29.0]
+    assert compress.grid_levels(-28.5) == [-55.0, -45.0, -35.0, -33.0, -31.0, -29.0]
+    assert compress.grid_levels(-29.0) == [-55.0, -45.0, -35.0, -33.0, -31.0, -29.0]
 
 
 # SETTLEDNESS GUARD
@@ -235,7 +269,7 @@ def test_level_longer_than_the_run_fails():
 @pytest.mark.parametrize("smoothness", [1.0, 3.0])
 def test_rapp_with_only_the_reference_under_a_tight_bracket(smoothness):
     expected_pin, expected_pout = rapp_p1db(smoothness)
-    pin = np.array([-35.0, expected_pin - 0.3, expected_pin + 0.2])
+    pin = np.array([-55.0, -45.0, expected_pin - 0.3, expected_pin + 0.2])
     _, pout_1db, _, bracket = compress.compression_point(pin, rapp_pout(pin, smoothness))
     assert pout_1db == pytest.approx(expected_pout, abs=0.02)
-    assert bracket == (1, 2)
+    assert bracket == (2, 3)

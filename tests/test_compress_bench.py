@@ -43,11 +43,11 @@ def test_deck_holds_the_shared_harness_and_includes_in_order(tmp_path):
 
 def test_final_steps_hold_the_bracket_long():
     steps = compress_bench.final_steps(-18.0)
-    assert [pin for pin, _ in steps] == [-35, -33, -31, -29, -27, -25, -23, -21, -19, -18.5, -17.5]
+    assert [pin for pin, _ in steps] == [-55, -45, -35, -33, -31, -29, -27, -25, -23, -21, -19, -18.5, -17.5]
     assert [hold for _, hold in steps][-2:] == [LONG_HOLD, LONG_HOLD]
     assert set(hold for _, hold in steps[:-2]) == {SHORT_HOLD}
     again = compress_bench.final_steps(-18.0, 0.25, grid=False)
-    assert again == [(-35.0, SHORT_HOLD), (-18.25, LONG_HOLD), (-17.75, LONG_HOLD)]
+    assert again == [(-55.0, SHORT_HOLD), (-45.0, SHORT_HOLD), (-18.25, LONG_HOLD), (-17.75, LONG_HOLD)]
 
 
 def test_final_steps_near_the_reference_fail():
@@ -72,9 +72,10 @@ def synthetic_plot(steps, gain_db=15.0, saturation=0.6):
         "v(src)": envelope * carrier,
         "v(sup)": np.full(time.size, 1.2),
         "i(vsup)": np.full(time.size, -10e-3),
-        "v(xdut.xcore.xoutput.arr_c)": 1.2 + 2 * output * carrier,
-        "v(xdut.drv_c)": 1.2 + 0.5 * output * carrier,
-        "v(xdut.drv_b)": 0.85 + envelope * carrier / 2,
+        "v(xdut.core_out_c)": 1.2 + 2 * output * carrier,
+        "v(xdut.core_drv_c)": 1.2 + 0.5 * output * carrier,
+        "v(xdut.core_drv_b)": 0.85 + envelope * carrier / 2,
+        compress_bench.ARRAY_CURRENT: -30e-3 + 4 * output / 50 * carrier,
     }
     plot = rawfile.Plot("test", "Transient Analysis", False, list(columns), np.column_stack(list(columns.values())))
     return plot, levels
@@ -91,6 +92,12 @@ def test_measure_on_a_known_limiter():
     output = 10 ** ((sweep.pout_dbm - 10) / 20)
     assert sweep.extra["vc_peak"] == pytest.approx(1.2 + 2 * output, abs=2e-3)
     assert sweep.extra["drv_c"] == pytest.approx(0.5 * output, rel=1e-3)
+    assert sweep.extra["vc_drv_trough"] == pytest.approx(1.2 - 0.5 * output, abs=1e-3)
+    assert sweep.extra["array_dc"] == pytest.approx(30e-3, rel=1e-6)
+    assert sweep.extra["array_fundamental"] == pytest.approx(4 * output / 50, rel=1e-3)
+    # 2 V and 4/50 A a volt of output against 1/100 W: eight times the load power
+    loss = 10 * np.log10(sweep.extra["array_power"] / (output ** 2 / 100))
+    assert loss == pytest.approx(10 * np.log10(8), abs=0.01)
 
 
 def test_unsettled_output_fails_the_measurement():
@@ -167,9 +174,10 @@ def fake_simulator(saturation_of, runs):
         output = gain * envelope / (1 + (gain * envelope / saturation) ** 4) ** 0.25
         columns = {"time": time, "v(rfout)": output * carrier, "v(rfin)": envelope * carrier / 2,
                    "v(src)": envelope * carrier, "v(sup)": np.full(time.size, 1.2),
-                   "i(vsup)": np.full(time.size, -10e-3), "v(xdut.xcore.xoutput.arr_c)": 1.2 + 2 * output * carrier,
-                   "v(xdut.drv_c)": 1.2 + 0.5 * output * carrier,
-                   "v(xdut.drv_b)": 0.85 + envelope * carrier / 2}
+                   "i(vsup)": np.full(time.size, -10e-3), "v(xdut.core_out_c)": 1.2 + 2 * output * carrier,
+                   "v(xdut.core_drv_c)": 1.2 + 0.5 * output * carrier,
+                   "v(xdut.core_drv_b)": 0.85 + envelope * carrier / 2,
+                   compress_bench.ARRAY_CURRENT: -30e-3 + 4 * output / 50 * carrier}
         data = np.column_stack(list(columns.values()))
         return rawfile.Plot("fake", "Transient Analysis", False, list(columns), data), 0.0
 
@@ -187,7 +195,8 @@ def bench_environment(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     top = tmp_path / "top.spice"
-    top.write_text("* top\n")
+    top.write_text(".subckt ricker_tx rfin rfout vcc iref gnd\n"
+                   "xwire_out_c core_out_c out_c ind_q15 l=18p\n.ends ricker_tx\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
