@@ -5,7 +5,12 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: venv test signoff check sparams stability function quiescent compress loadpull clean
+# The kit's PCells load in the machine's EDA Python, which has klayout.
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+.PHONY: venv test layout layout-png signoff check sparams stability function quiescent compress \
+        loadpull crossings rfcmim clean
 
 venv: $(VENV)/.installed
 
@@ -19,9 +24,17 @@ $(VENV)/.installed: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q -rx tests
 
+# CORE LAYOUT
+# The GDS is built from the script, never committed.
+layout:
+	$(PYTHON_EXE) layout/pa_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/pa_core.py --png doc/pa_core_layout.png
+
 # SIGN-OFF
 # Each configuration runs whole, then the open items are printed.
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -35,6 +48,32 @@ sparams stability function quiescent compress: venv
 # Outside CI. Rewrites doc/loadpull.png and prints the chosen load.
 loadpull: venv
 	signoff sim benches/loadpull.toml loadpull --corner typ
+
+# CROSSINGS
+# Outside CI. The short benches at the crossing corners, then the bias deck at the four corners.
+CROSSINGS := fast_hot_low,passives_slow,passives_fast
+
+crossings: venv layout
+	@mkdir -p build; status=0; \
+	signoff sim benches/crossings.toml sparams stability function bias --corner $(CROSSINGS) -j 2 \
+	  --out build/signoff/ricker_tx_crossings > build/crossings.log 2>&1 || status=1; \
+	signoff sim benches/crossings.toml bias --corner typ,slow_hot,slow_cold,fast_cold -j 2 \
+	  --out build/signoff/ricker_tx_crossings_ci >> build/crossings.log 2>&1 || status=1; \
+	cat build/crossings.log; exit $$status
+
+# RF MIM RUN
+# Outside CI. sparams and function at typ with the RF-path capacitors as cap_rfcmim, beside
+# the same benches on the plain circuits, then the differences.
+rfcmim: venv
+	rm -rf build/rfcmim
+	python3 -m ricker_tx.rfcmim write circuits build/rfcmim
+	@status=0; \
+	signoff sim benches/rfcmim.toml sparams function --corner typ -j 2 \
+	  --out build/signoff/ricker_tx_rfcmim || status=1; \
+	signoff sim benches/crossings.toml sparams function --corner typ -j 2 --schematic \
+	  --out build/signoff/ricker_tx_rfcmim_plain || status=1; \
+	python3 -m ricker_tx.rfcmim compare build/signoff/ricker_tx_rfcmim_plain build/signoff/ricker_tx_rfcmim || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

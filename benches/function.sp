@@ -1,5 +1,4 @@
 ricker-tx carrier at -35 dBm
-.include circuits/pa_core.spice
 .include circuits/ricker_tx.spice
 
 * SUPPLY AND BIAS

@@ -1,5 +1,4 @@
 ricker-tx two-port S-parameters
-.include circuits/pa_core.spice
 .include circuits/ricker_tx.spice
 
 * SUPPLY AND BIAS

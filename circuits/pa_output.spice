@@ -1,7 +1,7 @@
 .subckt pa_output b c ib gnd
 
 * ARRAY HALF A
-xqa1 c b ea1 gnd npn13G2 Nx=4                        ; 2.5 mA a unit at 0.625 mA an emitter
+xqa1 c b ea1 gnd npn13G2 Nx=4                        ; 2 mA a unit at 0.5 mA an emitter
 xqa2 c b ea2 gnd npn13G2 Nx=4
 xqa3 c b ea3 gnd npn13G2 Nx=4
 xqa4 c b ea4 gnd npn13G2 Nx=4
@@ -25,8 +25,8 @@ xrb3 eb3 gnd gnd rsil w=16u l=1u
 xrb4 eb4 gnd gnd rsil w=16u l=1u
 
 * BALLAST BYPASS
-* Drawn beside each emitter with a short feed. Its 0.46 pF resonates with about 15 pH of
-* feed near the band, and a larger one would turn inductive there.
+* Each plate is drawn over its unit with about 1 pH of feed, so in band it is simply
+* 0.46 pF across the ballast. A larger one would be inductive through the kit's RF MIM feed.
 xca1 ea1 gnd cap_cmim w=17.5u l=17.5u                ; 0.46 pF
 xca2 ea2 gnd cap_cmim w=17.5u l=17.5u
 xca3 ea3 gnd cap_cmim w=17.5u l=17.5u
@@ -39,7 +39,7 @@ xcb4 eb4 gnd cap_cmim w=17.5u l=17.5u
 * REFERENCE
 * Two emitters keep the reference at the array's density with a low DC source impedance,
 * so the rectified base current of the array sags the bias little.
-xqref ib refb refe gnd npn13G2 Nx=2                  ; 1.25 mA, ratio 1:16
+xqref ib refb refe gnd npn13G2 Nx=2                  ; 1 mA at the array density, ratio 1:16
 xrrefe refe gnd gnd rsil w=8u l=1u                   ; unit ballast scaled by area, 2 ohm
 xrrefb ib refb gnd rppd w=1u l=2.82u                 ; 16 x R_B, so both base drops are equal
 xcref ib gnd cap_cmim w=30u l=30u                    ; 1.35 pF, holds the reference node at RF

@@ -7,16 +7,15 @@ xbias iref ib_pre ib_drv ib_out vcc gnd pa_bias
 xmatch_in rfin pre_b gnd pa_match_in
 xpredriver pre_b pre_c ib_pre gnd pa_predriver
 xmatch_12 pre_c drv_b vcc gnd pa_match_12
-xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out core_gnd pa_core
+xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out gnd pa_core
 xmatch_23 drv_c out_b vcc gnd pa_match_23
 xmatch_out out_c rfout vcc gnd pa_match_out
 
 * CORE WIRING
 * A capacitance-only extraction of the drawn core holds no inductance, so the wiring
-* between the core's devices and its ports is carried here.
-xwire_drv_b drv_b core_drv_b ind_q15 l=5p        ; driver base feed
-xwire_drv_c core_drv_c drv_c ind_q15 l=5p        ; driver collector strap
-xwire_out_b out_b core_out_b ind_q15 l=5p        ; array base feed
-xwire_out_c core_out_c out_c ind_q15 l=18p       ; symmetric collector tap of the array
-xwire_gnd core_gnd gnd ind_q15 l=2p              ; ground vias of the core
+* between the core's devices and its ports is carried here, sized from the drawn wires.
+xwire_drv_b drv_b core_drv_b ind_q15 l=7p        ; driver base strap and bar
+xwire_drv_c core_drv_c drv_c ind_q15 l=4p        ; driver collector trunk and tap
+xwire_out_b out_b core_out_b ind_q15 l=20p       ; array base feed from the bottom edge
+xwire_out_c core_out_c out_c ind_q15 l=16p       ; symmetric collector trunk and tap
 .ends ricker_tx

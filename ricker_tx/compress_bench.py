@@ -44,8 +44,9 @@ COLLECTOR = "v(xdut.core_out_c)"
 # array's current and so the power that the output network receives.
 ARRAY_PROBE = ("core_out_c", "xwire_out_c")
 ARRAY_CURRENT = "i(v.xdut.vprobe_core_out_c)"
+ARRAY_BASE = "v(xdut.core_out_b)"
 SAVED = ["v(rfout)", "v(rfin)", "v(src)", "v(sup)", "i(vsup)",
-         COLLECTOR, "v(xdut.core_drv_c)", "v(xdut.core_drv_b)", ARRAY_CURRENT]
+         COLLECTOR, "v(xdut.core_drv_c)", "v(xdut.core_drv_b)", ARRAY_CURRENT, ARRAY_BASE]
 ERROR_PATTERN = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix"
                            r"|cannot find|unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
 
@@ -125,7 +126,8 @@ def measure(plot, levels, guard=True, full=True):
     pin = np.array([level.pin_dbm for level in levels])
     pout = []
     extra = {key: [] for key in ("vc_peak", "vc_drv_peak", "vc_drv_trough", "drv_b", "drv_c", "pdc",
-                                 "pin_delivered", "array_power", "array_fundamental", "array_dc")}
+                                 "pin_delivered", "array_power", "array_fundamental", "array_dc",
+                                 "array_base_dc")}
     if full:
         supply = plot["v(sup)"] * -plot["i(vsup)"]
         drive = plot["v(rfin)"] * (plot["v(src)"] - plot["v(rfin)"]) / R0
@@ -147,6 +149,7 @@ def measure(plot, levels, guard=True, full=True):
         extra["array_power"].append(0.5 * (collector * np.conj(current)).real)
         extra["array_fundamental"].append(abs(current))
         extra["array_dc"].append(-fft.average(time, plot[ARRAY_CURRENT], **window))
+        extra["array_base_dc"].append(fft.average(time, plot[ARRAY_BASE], **window))
         extra["drv_b"].append(abs(fft.harmonic(time, plot["v(xdut.core_drv_b)"], **window)))
         extra["drv_c"].append(abs(fft.harmonic(time, plot["v(xdut.core_drv_c)"], **window)))
         extra["pdc"].append(fft.average(time, supply, **window))
@@ -293,6 +296,7 @@ def run(circuits, divisor):
         "network_loss_db": at_p1db(network_loss),
         "array_fundamental_ma": 1e3 * at_p1db(final.extra["array_fundamental"]),
         "array_dc_ma": 1e3 * at_p1db(final.extra["array_dc"]),
+        "bias_sag_mv": 1e3 * (final.extra["array_base_dc"][0] - at_p1db(final.extra["array_base_dc"])),
         "drv_margin_db": margin,
     }
 
@@ -301,12 +305,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ricker_tx.compress_bench",
                                      description="Output P1dB of the amplifier from staircase drive sweeps.")
     parser.add_argument("--circuit", action="append", type=Path,
-                        help="circuit file to include in place of pa_core and ricker_tx (repeatable)")
+                        help="circuit file to include in place of ricker_tx (repeatable)")
     parser.add_argument("--divisor", type=int, default=64, help="largest step as a fraction of the period")
     args = parser.parse_args(argv)
     root = Path.cwd()
     circuits = [path.resolve() for path in args.circuit] if args.circuit else [
-        root / "circuits" / "pa_core.spice", root / "circuits" / "ricker_tx.spice"]
+        root / "circuits" / "ricker_tx.spice"]
     try:
         figures = run(circuits, args.divisor)
     except (BenchError, CompressionError, fft.WindowError, KeyError, OSError) as error:

@@ -12,7 +12,6 @@ from ricker_tx import probes, rawfile, sparams, stability
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "ricker_tx.spice"
-CORE = ROOT / "circuits" / "pa_core.spice"
 
 # net, instance on its output side
 PROBES = [
@@ -72,7 +71,7 @@ def deck(header, netlist, top, loss):
         previous = net
     return "\n".join([
         f"ricker-tx stability, {LOSS_FORMS[loss]} inductor loss",
-        f".include {header}", netlist, CORE.read_text(), top, HARNESS,
+        f".include {header}", netlist, top, HARNESS,
         "* PORTS",
         "vport1 emf1 0 dc 0 ac 1", "rport1 emf1 p1 50",
         "vport2 emf2 0 dc 0 ac 0", "rport2 emf2 p2 50",

@@ -22,12 +22,12 @@ HARNESS_LINES = [
 def test_deck_holds_the_shared_harness_and_includes_in_order(tmp_path):
     corners, levels = compress.staircase([(-35.0, SHORT_HOLD), (-20.0, LONG_HOLD)])
     text = compress_bench.deck(tmp_path / "h.spice", tmp_path / "n.spice",
-                               [tmp_path / "pa_core.spice", tmp_path / "ricker_tx.spice"],
+                               [tmp_path / "ricker_tx.spice"],
                                corners, levels[-1].end, 1 / FREQUENCY / 64, "run.raw",
                                compress_bench.SAVED)
     lines = text.splitlines()
     includes = [line.split()[1] for line in lines if line.startswith(".include")]
-    assert includes == [str(tmp_path / name) for name in ("h.spice", "n.spice", "pa_core.spice", "ricker_tx.spice")]
+    assert includes == [str(tmp_path / name) for name in ("h.spice", "n.spice", "ricker_tx.spice")]
     for line in HARNESS_LINES:
         assert line in lines
     assert "bdrive src 0 v = v(env) * sin(2*pi*61.5e9*time)" in lines
@@ -76,6 +76,7 @@ def synthetic_plot(steps, gain_db=15.0, saturation=0.6):
         "v(xdut.core_drv_c)": 1.2 + 0.5 * output * carrier,
         "v(xdut.core_drv_b)": 0.85 + envelope * carrier / 2,
         compress_bench.ARRAY_CURRENT: -30e-3 + 4 * output / 50 * carrier,
+        compress_bench.ARRAY_BASE: 0.85 - 0.01 * (output / saturation) ** 2 + envelope * carrier,
     }
     plot = rawfile.Plot("test", "Transient Analysis", False, list(columns), np.column_stack(list(columns.values())))
     return plot, levels
@@ -94,6 +95,7 @@ def test_measure_on_a_known_limiter():
     assert sweep.extra["drv_c"] == pytest.approx(0.5 * output, rel=1e-3)
     assert sweep.extra["vc_drv_trough"] == pytest.approx(1.2 - 0.5 * output, abs=1e-3)
     assert sweep.extra["array_dc"] == pytest.approx(30e-3, rel=1e-6)
+    assert sweep.extra["array_base_dc"] == pytest.approx(0.85 - 0.01 * (output / 0.6) ** 2, abs=5e-5)
     assert sweep.extra["array_fundamental"] == pytest.approx(4 * output / 50, rel=1e-3)
     # 2 V and 4/50 A a volt of output against 1/100 W: eight times the load power
     loss = 10 * np.log10(sweep.extra["array_power"] / (output ** 2 / 100))
@@ -177,7 +179,8 @@ def fake_simulator(saturation_of, runs):
                    "i(vsup)": np.full(time.size, -10e-3), "v(xdut.core_out_c)": 1.2 + 2 * output * carrier,
                    "v(xdut.core_drv_c)": 1.2 + 0.5 * output * carrier,
                    "v(xdut.core_drv_b)": 0.85 + envelope * carrier / 2,
-                   compress_bench.ARRAY_CURRENT: -30e-3 + 4 * output / 50 * carrier}
+                   compress_bench.ARRAY_CURRENT: -30e-3 + 4 * output / 50 * carrier,
+                   compress_bench.ARRAY_BASE: 0.85 - 0.01 * (output / saturation) ** 2 + envelope * carrier}
         data = np.column_stack(list(columns.values()))
         return rawfile.Plot("fake", "Transient Analysis", False, list(columns), data), 0.0
 
@@ -216,6 +219,9 @@ def test_flow_finds_the_limiter_p1db(monkeypatch, capsys, bench_environment):
     assert figures["op1db_dbm"] == pytest.approx(limiter_p1db(0.5), abs=0.02)
     assert figures["gain_ss_db"] == pytest.approx(15.0, abs=0.01)
     assert figures["pae_pct"] > 0
+    # the base's DC level falls by 10 mV times the square of the output over the saturation
+    output = 10 ** ((figures["op1db_dbm"] - 10) / 20)
+    assert figures["bias_sag_mv"] == pytest.approx(10 * (output / 0.5) ** 2, rel=0.02)
 
 
 def test_flow_recentres_when_the_search_is_off(monkeypatch, capsys, bench_environment):
