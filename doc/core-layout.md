@@ -1,0 +1,134 @@
+# Core layout: floorplan and wiring
+
+`layout/pa_core.py` draws pa_core with klayout.db and the kit's PCells (library SG13_dev), one PCell at a
+time, and writes `build/gds/pa_core.gds`. Run it from the project's root with `$PYTHON_EXE layout/pa_core.py`;
+`--png doc/pa_core_layout.png` also redraws the picture below. Every device size is a named constant at the
+top of the script, copied by hand from `circuits/pa_driver.spice` and `circuits/pa_output.spice`. When a size
+changes in the schematics, it is changed there too, and the script rerun, and run `signoff run signoff/pa_core.toml`. The script stops
+with a message if a PCell draws some other device than the one asked for (body size, end contacts, emitter
+count, plate size). After each run it prints the wiring table below, so the figures here can be redrawn.
+
+![pa_core](pa_core_layout.png)
+
+Figures at the sizes of commit 01c20cc: 192.8 um by 74.2 um; signoff's `pa_core.area_um2` = 14305;
+`pa_core.wiring_fF` = 292.5 fF. DRC is clean, LVS matches (39 devices, 7 ports), and the function bench's
+gain on the extracted core is as follows:
+
+| corner | extracted core | schematic core |
+|---|---|---|
+| typ | 22.13 dB | 23.80 dB |
+| slow_hot | 15.50 dB | 16.75 dB |
+| slow_cold | 20.68 dB | 22.00 dB |
+| fast_cold | 27.98 dB | 30.03 dB |
+
+## Floorplan
+
+- **Output array** (right). Two rows of four npn13G2 Nx=4 units, with halves A and B placed ABBA over BAAB. The
+  upper row is the lower row mirrored, so the collector strips of the two rows face each other. A Metal1
+  pillar joins each facing pair along its full length, and a 2 um Metal2 to Metal5 stack rises from the middle
+  of that pillar to one TopMetal1 and TopMetal2 collector trunk between the rows. Each emitter leaves from the
+  lower half of its Metal2, away from the collector. Its Metal3 and Metal4 strap runs outward to the rsil
+  ballast, which sits just under the transistor. A Metal5 landing and TopVia1s over the emitter lead to a
+  TopMetal1 feed that runs onto the top plate of that unit's cmim bypass. The bypass covers the transistor's
+  lower half and its ballast, and its bottom plate (Metal5) is ground. The base strips are joined by a
+  Metal1 and Metal2 base bus on each row's outer side. Between the two middle columns a 5 um channel carries
+  both taps. out_c runs on TopMetal2 (4 um wide) from the trunk's centre up to the top edge. out_b runs on
+  Metal3 and Metal4 (2 um wide) from the bottom edge to the centre of a Metal3 bar that joins the two rows'
+  base buses, so each row is fed from the same point at the same distance.
+- **Output reference**, beside the lower row at the array's right end, so that it tracks the array's temperature.
+  It holds R_B (rppd, fed from the base bus), the Nx=2 reference with its rsil ballast under it, the rppd base
+  resistor, and the 30 um cmim above it. That cmim's top plate is ib_out on TopMetal1, and its bottom plate
+  lies on the upper ground bar.
+- **Driver** (left). Two rows of three Nx=4 units are laid out in the same way, with collector pillars and a trunk
+  between the rows. drv_c leaves the trunk's centre upwards on TopMetal2 (3 um). Each emitter is stacked from
+  Metal2 to TopMetal1 straight onto the row's ground bar (Metal5 and TopMetal1). The two base buses are joined
+  by a Metal3 bar at the left end, and drv_b enters at that bar's centre from the left edge. R_B, the Nx=2
+  reference and its base resistor follow the lower row. The reference cmim lies under the driver, and its top
+  plate (ib_drv) is reached by a TopMetal1 strap.
+- **Ground.** Metal5 bars run along the outer side of every row, with ptap1 substrate ties under them and the
+  bypass bottom plates merged into them. The array's bars are joined at both ends, and the driver's bars at its
+  right end. The driver reaches the array through its capacitor's plate and a Metal5 strip along the bottom.
+  gnd is labelled at three ground ties: the middle of the array's lower bar, the middle of its upper bar, and
+  the driver's lower bar (TopMetal1). The level above is meant to strap its ground plane to every one of them
+  (see below).
+
+## Wiring between the devices and the ports
+
+All lengths are drawn lengths along the wire's centre, and all widths are drawn widths, in um. L is the
+partial self-inductance of a straight bar (Grover):
+L = 0.2 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l) pH, with l, w and t in um. Stacked layers count as one bar
+as tall as the stack. The thicknesses used are Metal1 0.42, Metal2 to Metal5 0.49, TopMetal1 2.0 and
+TopMetal2 3.0 um; Metal1+Metal2 counts as 1.45 um, Metal3+Metal4 as 1.52 and TopMetal1+TopMetal2 as 7.8.
+The return path is not in this formula, so where the return runs close by (substrate, ground bars), the
+loop inductance is lower. Read these figures as upper estimates, within about 30%.
+
+| port | segment | layers | l | w | L (pH) |
+|---|---|---|---|---|---|
+| out_c | tap leg, trunk to port | TM2 | 26.0 | 4.0 | 13.4 |
+| out_c | trunk, centre to outer pillar (2 sides) | TM1+TM2 | 31.6 | 4.8 | 13.9 each |
+| out_b | feed, port to the lower bus | M3+M4 | 22.3 | 2.0 | 13.7 |
+| out_b | feed over the bar to its centre | M4 | 6.3 | 2.0 | 2.8 |
+| out_b | bar, centre to each row's bus (2) | M3 | 5.5 | 2.0 | 2.3 each |
+| out_b | base bus, channel to outer unit (4) | M1+M2 | 31.6 | 1.0 | 23.8 each |
+| drv_b | strap, port to the bar | M3 | 3.5 | 1.2 | 1.4 |
+| drv_b | bar, centre to each row's bus (2) | M3 | 5.5 | 1.2 | 2.7 each |
+| drv_b | base bus, bar to outer unit (2) | M1+M2 | 36.8 | 1.0 | 28.9 each |
+| drv_c | tap leg, trunk to port | TM2 | 8.9 | 3.0 | 3.1 |
+| drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 14.2 | 4.8 | 4.3 each |
+| gnd | array's lower bar, tie to outer unit (2) | M5 | 31.6 | 3.6 | 20.6 each |
+| gnd | array's end bars, lower to upper bar (2) | M5 | 52.2 | 4.2 | 37.9 each |
+| gnd | driver emitter stack to its bar | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 |
+
+To get one lumped value for each ind_q15 one level up, add the series segments to the tap point. Then add
+the distributed part (trunk, bar, buses), with each segment weighted by the square of the share of the
+current that it carries, and with parallel branches divided. This gives about:
+
+| xwire_* in circuits/ricker_tx.spice | now | from the drawn core |
+|---|---|---|
+| xwire_out_c (collector tap) | 18 pH | 16 pH (leg 13.4, trunk 2.5) |
+| xwire_out_b (array base feed) | 5 pH | 20 pH (feed 16.5, bar 1.1, buses 2.5) |
+| xwire_drv_b (driver base) | 5 pH | 7 pH (strap 1.4, bar 1.3, buses 4.4) |
+| xwire_drv_c (driver collector) | 5 pH | 4 pH (leg 3.1, trunk 1.0) |
+| xwire_gnd (ground) | 2 pH | about 3 pH with all three ties strapped (bars 2, ties 1); the upper row sees 34 pH more if only the lower bar is tied |
+
+The array's base feed is the long one. The bypass capacitors on the rows' outer sides put the bottom edge
+22 um from the lower base bus. With the wires above in place of the present xwire values, the function bench
+on the extracted core gives 23.19 dB at typ and 15.78 dB at slow_hot, against 22.13 and 15.50 dB with the
+present values. Most of the rise comes from out_b: its 20 pH adds to xlseries in pa_match_23, which tunes out
+the array's base capacitance.
+
+**xwire_gnd simulates as nothing.** ngspice takes a node named gnd as node 0 inside every subcircuit, whatever
+its ports are called. pa_core's port gnd, and the core_gnd that it connects to, are therefore ground itself,
+so the inductor is shorted at both ends: 30 pH in xwire_gnd gave the same gain to the third decimal. A ground
+inductance would need the core's port (and the blocks') to be called something other than gnd.
+
+**Emitter-bypass feed.** Each unit's path to its bypass is a via stack from the emitter's Metal2 to TopMetal1,
+about 4.4 um tall (Metal2 to the bottom of TopMetal1) over the 7.4 by 1.6 um landing, then 2.4 um of TopMetal1 feed, 16.4 um wide, onto the
+top plate. That is about 0.8 + 0.4 = 1.2 pH, not the 15 pH named in pa_output.spice's comment, so the
+0.46 pF bypass resonates near 200 GHz and stays capacitive in band. The ballast is reached by Metal3 and
+Metal4, 7.4 um wide and 4.3 um long from the emitter to the ballast's upper end.
+
+## Capacitance that the extraction adds
+
+These are from the extraction by signoff (Magic, capacitance only): drv_c 27.6 fF (26.8 fF of it to ground,
+mostly the collector pillars, the trunk, and the driver's grounded emitter stacks beside them), drv_b 27.7 fF,
+out_b 51.3 fF (28.3 fF to ground, 20.5 fF to the emitters, through the base buses under the emitter straps),
+out_c 45.3 fF (23.2 fF to the emitters, which are bypassed, and 20.3 fF to ground), ib_drv 17.5 fF and
+ib_out 12.2 fF. Earlier cuts of the layout showed the following:
+
+- The interstage nodes cost the most. With the earlier circuits, removing drv_c's wiring capacitance
+  gained 1.3 dB at typ, out_b's 0.8 dB, and out_c's or drv_b's 0.25 dB each.
+- Two changes halved the collector-emitter coupling: the emitter leaves from the half of its Metal2 away from
+  the collector, and the collector's upper metals rise 0.8 um clear of the emitter's Metal2.
+- Narrowing the Metal2 to Metal5 pillars to 2 um, and the base bus to 1 um, cut a few fF more.
+
+The interstage match was tuned without these loads. Lowering the choke in pa_match_23 raised the extracted
+gain: 39.3 to 34 pH gave 0.8 dB with the earlier circuits. Whether that holds on the schematic was not
+checked at that time. The matches were later tuned on the whole amplifier with the extracted core in place.
+
+## The layout fault
+
+`tests/faults/core_half_b_emitter_open.patch` leaves half B's emitter straps unconnected: the Via2 array
+between each half-B emitter and its strap is drawn for half A only. The [[fault]] entry rebuilds the GDS
+with `$PYTHON_EXE layout/pa_core.py`, and lvs catches it, because four emitters and four ballast-bypass
+nets no longer match. The clean copy passes.
