@@ -6,8 +6,8 @@ xrterm rf term gnd rsil w=2u l=13u             ; 50 ohm
 xlterm term gnd ind_q15 l=1n                   ; opens the termination in band, about 0.1 dB
 
 * MATCH
-xcshunt rf gnd cap_cmim w=3.53u l=3.53u        ; 19 fF, trims S11 across the band
-xcblock rf series cap_cmim w=7.76u l=7.76u     ; 92 fF DC block, series arm of the match
-xlseries series damp ind_q15 l=179p            ; tunes out the pre-driver base capacitance
-xrdamp damp b gnd rsil w=4u l=13.1u            ; 25 ohm, lifts the base resistance and damps the input loop
+xcshunt rf gnd cap_cmim w=4.28u l=4.28u        ; 28 fF, trims S11 across the band
+xcblock rf series cap_cmim w=8.04u l=8.04u     ; 98 fF DC block, series arm of the match
+xlseries series damp ind_q15 l=162p            ; tunes out the pre-driver base capacitance
+xrdamp damp b gnd rsil w=4u l=9.31u             ; 18.5 ohm, lifts the base resistance and damps the input loop
 .ends pa_match_in

@@ -7,24 +7,33 @@ xrdamp damp gnd gnd rsil w=2u l=1.6u                 ; 10 ohm, near the bond wir
 * COLLECTOR FEED
 * The feed's drop grows with the rectified collector current, so the collector's DC level
 * falls as the drive rises and the peak at fast_cold stays under breakdown. It is rppd for
-* its small temperature coefficient. The cold-end bypass keeps the RC near 16 ps, so the
-* drop follows the envelope of a 2 GBd signal.
-xrfeed vcc cold gnd rppd w=200u l=5.88u              ; 8 ohm, 0.25 mA/um at 50 mA
+* its small temperature coefficient, and the load pull chose it with the load. The cold-end
+* bypass keeps the RC near 22 ps, so the drop follows the envelope of a 2 GBd signal.
+xrfeed vcc cold gnd rppd w=200u l=8.19u              ; 11 ohm, 0.2 mA/um at 40 mA
 xccold cold gnd cap_cmim w=36.5u l=36.5u             ; 2 pF, holds the choke's cold end
-xlchoke cold c ind_q15 l=300p                        ; 116 ohm at f0, a choke
+xlchoke cold c ind_q15 l=80.1p                       ; 31 ohm at f0, also resonates the collector
 
 * 2F0 TRAP
 * Series resonant with the collector tap near 2f0, so the array sees a low 2f0 load
 xtrapl c trap ind_q15 l=2p
-xtrapc trap gnd cap_cmim w=9.54u l=9.54u             ; 138 fF
+xtrapc trap gnd cap_cmim w=9.66u l=9.66u             ; 141 fF
 
 * MATCH
-xlseries c mid ind_q15 l=46.2p                       ; series arm, 8 ohm at the array
-xcshunt mid gnd cap_cmim w=7.73u l=7.73u             ; 91 fF shunt arm
-xcblock mid rf cap_cmim w=15.2u l=15.2u              ; 349 fF DC block, part of the match
+* The array sees 12.6 + j4.0 ohm at f0, the load pull's choice, with the drawn collector
+* wiring's capacitance resonated out.
+xlseries c mid ind_q15 l=53.8p                       ; series arm
+xcshunt mid gnd cap_cmim w=8.56u l=8.56u             ; 111 fF shunt arm
+xcblock mid rf cap_cmim w=13.90u l=13.90u            ; 292 fF DC block, part of the match
 
 * PORT TERMINATION
 xrterm rf term gnd rsil w=2u l=13u                   ; 50 ohm, holds |S22| at low frequency
 xlterm term gnd ind_q15 l=1n
+
+* HIGH-FREQUENCY DAMPER
+* The match is almost lossless near 130 GHz, which held mu to 1.04 there, so a 50 ohm arm
+* resonant near 125 GHz damps the port. In band it is a small capacitance.
+xrhf rf hf1 gnd rsil w=2u l=13u                      ; 50 ohm
+xlhf hf1 hf2 ind_q15 l=300p
+xchf hf2 gnd cap_cmim w=1.85u l=1.85u                ; 5.4 fF
 
 .ends pa_match_out

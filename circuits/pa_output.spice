@@ -42,7 +42,7 @@ xcb4 eb4 gnd cap_cmim w=17.5u l=17.5u
 xqref ib refb refe gnd npn13G2 Nx=2                  ; 1 mA at the array density, ratio 1:16
 xrrefe refe gnd gnd rsil w=8u l=1u                   ; unit ballast scaled by area, 2 ohm
 xrrefb ib refb gnd rppd w=1u l=2.82u                 ; 16 x R_B, so both base drops are equal
-xcref ib gnd cap_cmim w=30u l=30u                    ; 1.35 pF, holds the reference node at RF
+xcref ib gnd cap_cmim w=26u l=26u                    ; 1 pF, holds the reference node at RF
 
 * BASE FEED
 xrbase ib b gnd rppd w=4u l=0.5u                     ; R_B near 50 ohm

@@ -14,8 +14,8 @@ xmatch_out out_c rfout vcc gnd pa_match_out
 * CORE WIRING
 * A capacitance-only extraction of the drawn core holds no inductance, so the wiring
 * between the core's devices and its ports is carried here, sized from the drawn wires.
-xwire_drv_b drv_b core_drv_b ind_q15 l=7p        ; driver base strap and bar
-xwire_drv_c core_drv_c drv_c ind_q15 l=4p        ; driver collector trunk and tap
+xwire_drv_b drv_b core_drv_b ind_q15 l=9p        ; driver base strap, bar and buses
+xwire_drv_c core_drv_c drv_c ind_q15 l=5p        ; driver collector trunk and tap
 xwire_out_b out_b core_out_b ind_q15 l=20p       ; array base feed from the bottom edge
 xwire_out_c core_out_c out_c ind_q15 l=16p       ; symmetric collector trunk and tap
 .ends ricker_tx

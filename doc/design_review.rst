@@ -3,13 +3,13 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by reviewers who had no part in it and
 were given only the requirements and the plan (the ricker-tx architecture). They worked concrete cases through it by hand and
-reported only faults they could show. A second round of cases was later found by reading the plan
-and the specification. The plan was fixed in each case, and no limit of the specification was
-eased.
+reported only faults they could show. The first cut was later reviewed by one more reviewer who had
+no part in it, and two more cases were found while it was built. The plan was fixed in each case, and no limit of the
+specification was eased.
 
-The last column names the run or test that covers the case. "Schematic" runs are `signoff sim`
-or `signoff run` on the schematic netlists of the cells in ``circuits/``. Where the part is not
-built yet, the case waits in ``signoff/pending``.
+The last column names the run or test that covers the case. Runs are `signoff sim` or `signoff run`
+on the extracted core with every other block from its schematic in ``circuits/``, unless a case
+says otherwise. Where the part is not built yet, the case waits in ``signoff/pending``.
 
 First round
 -----------
@@ -102,10 +102,19 @@ First round
      - moderate
      - About 1 ohm of ballast a unit, and a bypass near 0.5 pF that resonates with its feed close
        to the band. Outside CI the RF benches run once with cap_rfcmim in the RF path.
-     - ``pa_output`` carries the feed inductance in series with each bypass
+     - The drawn bypass sits over its unit with about 1.2 pH of feed (``doc/core-layout.md``),
+       so the design no longer leans on the feed. ``make rfcmim`` records the RF MIM run in
+       ``doc/crossings.md``
 
-Second round
-------------
+Review of the first cut
+-----------------------
+
+A reviewer who had no part in the design worked cases through the first cut's circuits, with
+operating-point and single-frequency AC runs of the whole amplifier at the four corners, and a
+second check measured P1dB, the collector peak, the S-parameters and mu with its own decks and FFT.
+The plan was changed in each case, and the circuits followed. Figures in the last column come from
+the whole ``signoff run`` that the README's results table names (extracted core, schematic
+pre-driver) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -117,36 +126,99 @@ Second round
      - Fix
      - Covered by
    * - 12
+     - P1dB was taken against the gain at -35 dBm, which is already 0.07 dB down at typ and
+       0.25 dB down at fast_cold, so op1db read 0.4 to 1.5 dB high and vc_peak was read 1.6 dB
+       above the real P1dB drive.
+     - serious
+     - The small-signal gain is the mean of two levels, -55 and -45 dBm, which must agree within
+       0.02 dB or the run fails. P1dB, vc_peak, PAE and every printed figure are read at the P1dB
+       found against it.
+     - ``tests/test_compress.py`` (a curve 0.1 dB down at -35 dBm gives its own P1dB; levels
+       that disagree by 0.03 dB in either order fail); every op1db and vc_peak row
+   * - 13
+     - The 4.5 ohm output network lost 1.9 to 2.7 dB from the array to the port, so at slow_hot
+       the stage had to give more current than it can before compressing.
+     - serious
+     - The network presents about 8 ohm to the array, a single low-pass section with a plain
+       shunt capacitor, the 2f0 trap at the collector and no lossy arm across the fundamental
+       path.
+     - The compress bench prints network_loss_db at P1dB: 0.73 dB at fast_cold to 0.89 dB at
+       slow_hot
+   * - 14
+     - The array's current at P1dB spreads about 2:1 over the corners, so a load that keeps the
+       fast_cold peak under 1.6 V starves slow_hot, and 150 to 210 ohm of DC source at the
+       array's base sags its bias by about 15 mV at slow_hot.
+     - serious
+     - The output collector is fed from vcc through 8 ohm of rppd, 200 um wide, whose drop grows
+       with the rectified current. The output reference is Nx = 2 at 1:16 and R_B is 50 ohm.
+     - op1db and vc_peak at every corner (vc_peak 1.44 V at fast_cold and 1.32 V); the compress
+       bench's bias_sag_mv; ``make loadpull``
+   * - 15
+     - The driver's rail feed measured 10.3 to 13.2 ohm, which squeezed its trough at slow_hot,
+       and its crest at fast_cold and 1.32 V reached about 1.62 V.
+     - serious
+     - The driver's rail is fed through 3.3 ohm of rsil 8 um wide, sized with its contacts and
+       temperature coefficient, and the retuned interstage match lowers the driver's load line.
+     - The compress bench prints vc_drv_peak_v and vc_drv_trough_v at P1dB, shown in the
+       README. mu in both inductor loss forms
+   * - 16
+     - The 1 mA references sat at 0.90 to 0.93 V at slow_cold, above the 0.9 V that the
+       specification gives a cold reference collector, and the mirror lost 4.8 to 4.9%.
+     - moderate
+     - Every reference runs at 0.5 mA an emitter (Nx = 2 for 1 mA), so the stages run at the
+       same density and the output array idles at 16 mA. The mirror devices are 2 um long.
+     - ``make crossings`` (bias deck at slow_cold: 0.894 V and -2.6%)
+   * - 17
+     - S22 cannot be bought with loss at the port, since a shunt or series resistor costs 1 to
+       2 dB of output power on a row that was already short.
+     - serious
+     - S22 follows from the load, as in case 14, with the array's capacitance resonated out.
+     - s22_band at every corner
+
+Cases found while building the first cut
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
      - Two stages oscillating together give 1 + G a pair of right-half-plane zeros, which winds
        clockwise and counts -2. A row of "at most 0", or a largest signed value over six probes,
        passes it.
      - serious
      - The count is the largest absolute winding over all six probes and both inductor loss forms.
      - ``tests/test_stability.py`` (a known unstable pair counts 2); the nyquist row
-   * - 13
-     - No netlist holds the core's wiring inductance. About 18 pH of collector wiring resonates
-       with the array near 123 GHz and defeats the 2f0 trap, and the ballast bypass has the same
-       gap.
+   * - 19
+     - No netlist held the core's wiring inductance. About 18 pH of collector wiring resonates
+       with the array near 123 GHz and defeats the 2f0 trap.
      - serious
-     - ``pa_output`` carries ind_q15 elements for the collector wiring and each bypass feed, the
-       trap is tuned with them present, and vc_peak is read on the array side of that wiring.
-     - vc_peak row, read at ``arr_c``. The base and ground wiring are not modelled yet and the
-       estimated values are to be sized from the drawn core, both listed in ``signoff/pending``
+     - The drawn core's wiring to its four signal ports is carried one level up, in
+       ``ricker_tx``, as ind_q15 elements sized from the drawn wires (``doc/core-layout.md``).
+       The trap is tuned with them in place, and vc_peak is read at the core's collector port.
+     - vc_peak row. The core's ground connection is not modelled, which is listed in
+       ``signoff/pending``
 
 Changes since the review
 ------------------------
 
-Three changes moved the plan's bias. They have not had the same independent review, and that
-review is listed in ``signoff/pending``.
+The circuits follow the revised plan with these differences.
 
-- The pre-driver (one Nx = 4 unit) and the driver (three units) run at twice the output
-  array's current density, with their references at 1 mA, for 1.5 dB more available gain a
-  stage (scratch AC runs of the stages, schematic).
-- The output array runs at 20 mA, with its reference at 0.625 mA, and sees 4.5 ohm.
-- The mirror runs from its own filtered rail, and the interstage chokes return to local rails
-  behind feed resistors, to break two reverse paths that made the first cut oscillate.
+- The output array idles at 16 mA, not 20 mA, because the plan's 0.5 mA an emitter for the
+  references and a 1:16 output reference fix it there. 20 mA would put the reference at
+  0.625 mA an emitter and 0.904 V at slow_cold (bias deck, scratch run).
+- The pre-driver is two Nx = 4 units and the driver six, both at the references' density, as
+  the plan's first version had them.
+- The base feeds are 270, 100 and 50 ohm, two to five times the stage input at 61.5 GHz rather
+  than ten. Isolating all three with an ideal choke in a scratch copy of the whole amplifier
+  (extracted core) raised S21 by 1.9 dB at slow_hot but dropped mu at fast_cold from 1.10 to
+  0.61 in the series-loss form, so their loading is part of the amplifier's stability margin and
+  they stay.
 
-The higher reference currents raise their Vbe, so the mirror at slow_cold delivers 6 to 9% less
-than set (a scratch operating point on the schematic). Quiescent power at typ is 47.8 mW
-against the specification's 50 mW, from the quiescent bench in the `signoff run` that the
+Quiescent power at typ is 43.4 mW against the specification's 50 mW, from the run that the
 README's results table names.

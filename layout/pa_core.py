@@ -6,10 +6,10 @@ import sys
 
 # DEVICE SIZES
 # As in circuits/pa_driver.spice and circuits/pa_output.spice, in um; resistors and capacitors (w, l).
-DRV_UNITS = 6                # npn13G2 units of the driver stage, in parallel (two rows; even)
+DRV_UNITS = 8                # npn13G2 units of the driver stage, in parallel (two rows; even)
 DRV_NX = 4                   # emitters a driver unit
 DRV_REF_NX = 2               # driver reference transistor
-DRV_REF_RB = (1.0, 4.37)     # rppd, driver reference base resistor (ib to bref)
+DRV_REF_RB = (1.0, 5.92)     # rppd, driver reference base resistor (ib to bref)
 DRV_REF_C = (30.0, 30.0)     # cmim, driver reference bypass (ib to gnd)
 DRV_RB = (2.0, 0.5)          # rppd, driver base feed R_B (ib to b)
 
@@ -20,7 +20,7 @@ OUT_BYPASS = (17.5, 17.5)    # cmim, bypass of each ballast (e to gnd)
 OUT_REF_NX = 2               # output reference transistor
 OUT_REF_BALLAST = (8.0, 1.0) # rsil, reference emitter ballast
 OUT_REF_RB = (1.0, 2.82)     # rppd, reference base resistor (ib to refb)
-OUT_REF_C = (30.0, 30.0)     # cmim, output reference bypass (ib to gnd)
+OUT_REF_C = (26.0, 26.0)     # cmim, output reference bypass (ib to gnd)
 OUT_RB = (4.0, 0.5)          # rppd, output base feed R_B (ib to b)
 
 # FLOORPLAN (um)
@@ -29,7 +29,7 @@ GAP_RES = 0.5        # transistor outline (pSD) to the resistor under it
 GAP_ISLAND = 0.6     # emitter's Metal5 landing to the bypass's bottom plate (Metal5, ground)
 COL_GAP = 1.0        # between neighbouring bypass capacitors (Metal5 outlines)
 CHANNEL = 5.0        # between the capacitors of the two middle columns: the out_b and out_c taps
-DRV_COL_GAP = 2.0    # between neighbouring driver units
+DRV_COL_GAP = 1.0    # between neighbouring driver units
 BUS_W = 1.0          # base bus (Metal1) under the base strips; its Metal2 lies in the lower part
 BUS_M2_GAP = 0.48    # base strip's top to the Metal2 bus: 0.7 um from the emitter's Metal2
 PILLAR_GAP = 0.15    # collector strip's top to the collector pillar's Metal2: 0.8 um from the emitter's Metal2
@@ -39,7 +39,7 @@ FEED_W = 1.2         # driver's Metal3 base bar and drv_b
 OUT_FEED_W = 2.0     # output's Metal3 base bar and its out_b feed (Metal3 and Metal4)
 TAP_W = 3.0          # TopMetal2 collector tap of the driver
 OUT_TAP_W = 4.0      # TopMetal2 collector tap of the array, in the channel
-BLOCK_GAP = 3.0      # between blocks
+BLOCK_GAP = 2.0      # between blocks
 OUT_FILE = "build/gds/pa_core.gds"
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"

@@ -5,6 +5,15 @@ import sys
 from pathlib import Path
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+# Figures that the compress bench prints at P1dB beside its rows, with their labels
+COMPRESS_FIGURES = {
+    "vc_drv_peak_v": "driver collector crest (V)",
+    "vc_drv_trough_v": "driver collector trough (V)",
+    "network_loss_db": "output network loss, array to port (dB)",
+    "array_fundamental_ma": "array fundamental current (mA)",
+    "array_dc_ma": "array DC current (mA)",
+    "bias_sag_mv": "array base bias sag (mV)",
+}
 
 
 def limits(path):
@@ -55,6 +64,36 @@ def table(values_path, limits_path):
     return "\n".join(lines), sorted(netlists)
 
 
+def compress_figures(compress_folder):
+    """The compress bench's printed figures for each corner folder of a run, as numbers."""
+    folders = sorted(path for path in Path(compress_folder).iterdir() if path.is_dir())
+    if not folders:
+        raise ValueError(f"{compress_folder} holds no compress run")
+    figures = {}
+    for folder in folders:
+        log = folder / "command.log"
+        found = {}
+        for line in log.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and name in COMPRESS_FIGURES:
+                found[name] = float(value)
+        missing = sorted(set(COMPRESS_FIGURES) - set(found))
+        if missing:
+            raise ValueError(f"{log} does not print {', '.join(missing)}")
+        figures[folder.name] = found
+    return figures
+
+
+def compress_table(compress_folder):
+    figures = compress_figures(compress_folder)
+    columns = [name for name in figures if "sample" not in name]
+    lines = ["| Figure at P1dB | " + " | ".join(column.replace("_vdd_", " at ") for column in columns) + " |",
+             "|---|" + "---|" * len(columns)]
+    for name, label in COMPRESS_FIGURES.items():
+        lines.append(f"| {label} | " + " | ".join(f"{figures[column][name]:.3g}" for column in columns) + " |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     values = argv[0] if argv else "build/signoff/ricker_tx/spec/values.csv"
@@ -67,6 +106,12 @@ def main(argv=None):
     print(text)
     print(f"\nNetlists: {', '.join(netlists)}. Where a row is judged at 1.32 V or over samples, "
           "the worst value is shown.")
+    compress_folder = Path(values).parent / "compress"
+    try:
+        print("\n" + compress_table(compress_folder))
+    except (OSError, ValueError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

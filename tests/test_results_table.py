@@ -48,3 +48,37 @@ def test_missing_and_empty_inputs_fail(tmp_path):
     with pytest.raises(ValueError):
         results_table.table(values, limits)
     assert results_table.main([str(tmp_path / "absent.csv"), str(limits)]) == 1
+
+
+FIGURES = ["vc_drv_peak_v", "vc_drv_trough_v", "network_loss_db", "array_fundamental_ma",
+           "array_dc_ma", "bias_sag_mv"]
+
+
+def write_compress(tmp_path, corner, values, extra=""):
+    folder = tmp_path / "compress" / corner
+    folder.mkdir(parents=True)
+    lines = [f"{name} = {value}" for name, value in zip(FIGURES, values)]
+    (folder / "command.log").write_text("compress: input P1dB -11 dBm\n" + "\n".join(lines) + "\n" + extra)
+
+
+def test_compress_figures_by_corner(tmp_path):
+    write_compress(tmp_path, "typ", [1.3, 0.97, 0.8, 33.2, 28.6, 2.5])
+    write_compress(tmp_path, "fast_cold_vdd_1.32", [1.51, 1.0, 0.73, 51.1, 44.5, 1.0])
+    figures = results_table.compress_figures(tmp_path / "compress")
+    assert figures["typ"]["vc_drv_peak_v"] == 1.3
+    assert figures["fast_cold_vdd_1.32"]["array_dc_ma"] == 44.5
+    text = results_table.compress_table(tmp_path / "compress")
+    assert text.splitlines()[0] == "| Figure at P1dB | fast_cold at 1.32 | typ |"
+    assert "| driver collector crest (V) | 1.51 | 1.3 |" in text
+
+
+def test_compress_log_without_a_figure_fails(tmp_path):
+    write_compress(tmp_path, "typ", [1.3, 0.97, 0.8, 33.2, 28.6])
+    with pytest.raises(ValueError, match="bias_sag_mv"):
+        results_table.compress_figures(tmp_path / "compress")
+
+
+def test_no_compress_run_fails(tmp_path):
+    (tmp_path / "compress").mkdir()
+    with pytest.raises(ValueError):
+        results_table.compress_figures(tmp_path / "compress")

@@ -1,45 +1,47 @@
 # Output P1dB short of 2 dBm
 
-The specification asks for at least 2 dBm of output 1 dB compression at every corner. Three
-attempts have been recorded, each measured by the compress bench (`signoff sim ... compress`,
-schematic netlists).
+The specification asks for at least 2 dBm of output 1 dB compression at every corner. The first
+cut missed it at typ, slow_hot and slow_cold. Each attempt below was measured by the compress
+bench, and the figures are dBm at the 50 ohm port.
 
 | Attempt | Change | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| 1 | load pull's load, 2.5 ohm at the array, 16 mA idle | -1.31 | -4.69 | -3.35 | 4.06 |
+| 1 | load pull's load at a fixed drive, 2.5 ohm at the array, 16 mA idle | -1.31 | -4.69 | -3.35 | 4.06 |
 | 2 | 4.5 ohm at the array, 20 mA idle | 1.51 | -1.31 | 0.13 | 5.54 |
 | 3 | as 2, with the output match's arm resistor cut from 3 to 1.6 ohm | 1.58 | -1.21 | not run | not run |
+| 4 | 8 ohm at the array through an 8 ohm rppd collector feed, 20 mA idle, first-cut interstage matches | 6.96 | 3.96 | not run | 9.81 |
+| 5 | 16 mA idle with every reference at 0.5 mA an emitter, interstage matches retuned on the extracted core | 5.65 | 2.05 | 2.34 | 9.86 |
+| 6 | the load pull's load, 12.6 + j4.0 ohm, through an 11 ohm feed, and a 16 mA driver | 7.32 | 4.27 | 5.14 | 9.90 |
 
-Figures are dBm at the 50 ohm port.
+Attempts 1 to 3 were measured against the gain at -35 dBm, which reads P1dB up to 1.5 dB high
+(design review, case 12). Attempts 4 to 6 use the flat two-level reference.
 
 ## Cause
-The load pull ran at a fixed drive of 0 dBm, deep in compression, and picked the load with the
-most power there. At 2.5 ohm the output stage is current limited: it compresses by 1 dB near
-28 mA of fundamental current, about 1 mW at the collector. Sweeping the stage alone to its own
-P1dB showed that the power grows steeply with the load while the collector peak at 1.32 V
-grows about 0.08 V per ohm.
+Three faults held the first cut back.
+- The load pull ran at a fixed drive, so it chose a low load that was far into compression.
+- The 4.5 ohm network lost 1.9 to 2.7 dB, much of it in a lossy 2f0 arm across the fundamental
+  path.
+- At 4.5 ohm the fast_cold collector peak capped the load, and slow_hot could not deliver its
+  current into it.
 
-| Load at the array | Idle | Stage P1dB at the collector | Peak at 1.32 V |
-|---|---|---|---|
-| 2.5 ohm | 16 mA | 0.85 dBm | 1.42 V |
-| 4 ohm | 16 mA | 4.80 dBm | 1.51 V |
-| 5 ohm | 16 mA | 7.01 dBm | 1.59 V |
-| 6 ohm | 16 mA | 9.15 dBm | 1.70 V |
-| 4.5 ohm | 20 mA | 6.24 dBm | 1.54 V |
+Attempt 5 lost ground at slow_hot for two further reasons. The extracted core adds about 45 fF at
+the array's collector, which made the 8 ohm load slightly capacitive. The driver also gave
+0.4 dB of the amplifier's 1 dB at slow_hot (`doc/compression-budget.md`). Since the output
+stage compresses softly, each 0.1 dB that the driver takes moves the amplifier's P1dB down by
+several tenths of a dB.
 
-In the whole amplifier at typ, the output stage's gain has dropped 0.7 dB and the driver's
-0.4 dB at the amplifier's P1dB, so both stages share the compression. The output match loses
-1.8 dB, of which the lossy 2f0 arm takes about 0.7 dB, and the 18 pH collector wiring with Q of
-15 adds more. At slow_hot the stage compresses at only about 31 mA of fundamental current.
+## Fix
+- The collector feed drops more as the rectified current rises, so the fast_cold peak stays
+  under 1.6 V at a load that lets slow_hot deliver its current.
+- The load pull sweeps every grid point to its own P1dB, and its choice, 12.6 + j4.0 ohm with
+  the 11 ohm feed, is presented with the core's collector capacitance resonated out.
+- The driver runs at 16 mA in eight units.
 
-## Fix so far
-Attempt 2 is kept: 4.5 ohm at the array and the output reference at 0.625 mA for 20 mA of idle
-current. Attempt 3 gained only 0.07 dB and cut the least mu from 1.11 to 1.06, so it was
-reverted. The quiescent power is now 47.8 mW against 50 mW, which leaves no room for more
-idle current in the driver.
+The slow_hot comparison behind attempt 6 came from `signoff sim ... compress --corner slow_hot
+--samples 0` on copies of the circuits. It gave 2.24 dBm with the schematic core and 2.92 dBm
+with a 16 mA driver. With the extracted core it gave 2.38 dBm at 8 ohm with the capacitance
+resonated out, 2.86 dBm at 9.0 + j2.7 ohm and 2.87 dBm at the load pull's choice.
 
-The row stays in `signoff/pending`. What is left to try: a lower-loss output match (a separate
-lossless shunt capacitor with a larger arm inductor), a driver at 16 mA paid for by a smaller
-pre-driver, and a load that tracks the collector peak at fast_cold rather than at typ.
-
-Attempt 1 is from the first whole `signoff run`, attempts 2 and 3 from `signoff sim signoff/ricker_tx.toml compress` at the named corners, and the stage table from scratch transient runs of the output stage alone at typ, all on the schematic netlists.
+Attempts 1 to 3 are from the first cut's runs. Attempts 5 and 6 are from whole `signoff run`s on
+the extracted core with the schematic pre-driver, and attempt 4 is from `signoff sim` on the
+schematic netlists.
