@@ -139,28 +139,30 @@ pre-driver) unless another run is named.
      - The 4.5 ohm output network lost 1.9 to 2.7 dB from the array to the port, so at slow_hot
        the stage had to give more current than it can before compressing.
      - serious
-     - The network presents about 8 ohm to the array, a single low-pass section with a plain
-       shunt capacitor, the 2f0 trap at the collector and no lossy arm across the fundamental
-       path.
-     - The compress bench prints network_loss_db at P1dB: 0.73 dB at fast_cold to 0.89 dB at
-       slow_hot
+     - The network presents the load pull's 12.6 + j4.0 ohm to the array, through a single
+       low-pass section with a plain shunt capacitor, the 2f0 trap at the collector and no lossy
+       arm across the fundamental path.
+     - The compress bench prints network_loss_db at P1dB: 1.17 dB at fast_cold to 1.52 dB at
+       slow_hot and 1.32 V, 0.02 dB over the 1.5 dB budget there
    * - 14
      - The array's current at P1dB spreads about 2:1 over the corners, so a load that keeps the
        fast_cold peak under 1.6 V starves slow_hot, and 150 to 210 ohm of DC source at the
        array's base sags its bias by about 15 mV at slow_hot.
      - serious
-     - The output collector is fed from vcc through 8 ohm of rppd, 200 um wide, whose drop grows
-       with the rectified current. The output reference is Nx = 2 at 1:16 and R_B is 50 ohm.
-     - op1db and vc_peak at every corner (vc_peak 1.44 V at fast_cold and 1.32 V); the compress
-       bench's bias_sag_mv; ``make loadpull``
+     - The output collector is fed from vcc through 11 ohm of rppd, 200 um wide, whose drop
+       grows with the rectified current, and the load pull chose the feed with the load. The
+       output reference is Nx = 2 at 1:16 and R_B is 50 ohm.
+     - op1db at every corner (4.27 dBm at slow_hot), vc_peak (1.52 V at fast_cold); the compress
+       bench's bias_sag_mv (3.7 mV at most); ``make loadpull``
    * - 15
      - The driver's rail feed measured 10.3 to 13.2 ohm, which squeezed its trough at slow_hot,
        and its crest at fast_cold and 1.32 V reached about 1.62 V.
      - serious
      - The driver's rail is fed through 3.3 ohm of rsil 8 um wide, sized with its contacts and
-       temperature coefficient, and the retuned interstage match lowers the driver's load line.
-     - The compress bench prints vc_drv_peak_v and vc_drv_trough_v at P1dB, shown in the
-       README. mu in both inductor loss forms
+       temperature coefficient, the retuned interstage match lowers the driver's load line, and
+       the driver runs at 16 mA.
+     - The compress bench prints vc_drv_peak_v and vc_drv_trough_v at P1dB (1.53 V crest at
+       fast_cold, 0.85 V trough at slow_hot), shown in the README. mu in both inductor loss forms
    * - 16
      - The 1 mA references sat at 0.90 to 0.93 V at slow_cold, above the 0.9 V that the
        specification gives a cold reference collector, and the mirror lost 4.8 to 4.9%.
@@ -212,13 +214,17 @@ The circuits follow the revised plan with these differences.
 - The output array idles at 16 mA, not 20 mA, because the plan's 0.5 mA an emitter for the
   references and a 1:16 output reference fix it there. 20 mA would put the reference at
   0.625 mA an emitter and 0.904 V at slow_cold (bias deck, scratch run).
-- The pre-driver is two Nx = 4 units and the driver six, both at the references' density, as
-  the plan's first version had them.
+- The pre-driver is two Nx = 4 units at 4 mA, and the driver eight units at 16 mA, both at the
+  references' density. At 12 mA the driver gave 0.4 dB of the amplifier's 1 dB at slow_hot,
+  and 16 mA raised op1db there by 0.7 dB (``doc/failures/op1db-short.md``).
+- The output network carries a 50 ohm damper resonant near 125 GHz at its port, since the
+  low-pass match alone left |S22| near 0.96 at 130 GHz and mu at 1.04.
 - The base feeds are 270, 100 and 50 ohm, two to five times the stage input at 61.5 GHz rather
   than ten. Isolating all three with an ideal choke in a scratch copy of the whole amplifier
   (extracted core) raised S21 by 1.9 dB at slow_hot but dropped mu at fast_cold from 1.10 to
   0.61 in the series-loss form, so their loading is part of the amplifier's stability margin and
-  they stay.
+  they stay. The figures are from the six-unit driver, before it moved to 16 mA.
 
-Quiescent power at typ is 43.4 mW against the specification's 50 mW, from the run that the
-README's results table names.
+These changes have not had an independent review, which ``signoff/pending`` lists. Quiescent
+power at typ is 48.1 mW against the specification's 50 mW, from the run that the README's
+results table names.

@@ -2,12 +2,13 @@
 
 ricker-tx is a 61.5 GHz class-AB power amplifier for IHP SG13G2. It takes the modulated carrier
 from a 50 ohm source and drives a 50 ohm antenna port from a 1.2 V supply (1.08 to 1.32 V) over
--20 to 85 C. Three common-emitter npn13G2 stages are biased from diode-connected npn13G2
-references, which take their currents from an sg13_lv PMOS mirror of a 100 uA bench reference.
-The output network presents 4.5 ohm to the output array. A transient load pull maps the output
-stage's power at 1.2 V and its collector peak at 1.32 V over a grid of loads, and sweeps of the
-stage to its own P1dB then set the load at the most power whose collector peak stays at or
-under 1.6 V at 1.32 V. All circuits are hand-written SPICE run in ngspice 45.
+-20 to 85 C. Three common-emitter npn13G2 stages (4, 16 and 16 mA at idle) are biased from
+diode-connected npn13G2 references at 0.5 mA an emitter, which take their currents from an
+sg13_lv PMOS mirror of a 100 uA bench reference. The output array is fed through an 11 ohm rppd
+resistor whose drop grows with the rectified current, and the output network presents it
+12.6 + j4.0 ohm, the load that a transient load pull chose. The driver and output stages with
+their references form pa_core, which is drawn, checked and extracted. All circuits are
+hand-written SPICE run in ngspice 45.
 
 ```
  rfin - match_in - predriver - match_12 - driver - match_23 - output - match_out - rfout
@@ -16,111 +17,155 @@ under 1.6 V at 1.32 V. All circuits are hand-written SPICE run in ngspice 45.
                        |                     |                   |
  iref ---------------- bias (PMOS mirror on a filtered rail) ----+
 
- driver and output with their references form pa_core, the core to be drawn
+ driver and output with their references form pa_core, the drawn core
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists of `circuits/`, in one `signoff run
-signoff/ricker_tx.toml` of the circuits as of commit 3d6779e, whose verdict was SIGNOFF OPEN.
-The table was written by `python -m ricker_tx.results_table` from that run's
-`build/signoff/ricker_tx/spec/values.csv`. Nothing is drawn yet, so no figure is from an
-extracted layout, and the model rows have no model to judge.
+Every figure below comes from one `signoff run signoff/ricker_tx.toml` of the circuits as of
+commit 24080b5, whose verdict was SIGNOFF OPEN. pa_core was simulated from its extracted layout
+(capacitance only) and every other block from its schematic. signoff labels such rows "schematic"
+in its table, because not every block is extracted. The table was written by
+`python -m ricker_tx.results_table` from that run's `build/signoff/ricker_tx/spec/values.csv`.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | typ, 8 samples |
 |---|---|---|---|---|---|---|
-| s21_center | at least 13 dB | 25.4 | 17.2 | 23.3 | 32.8 |  |
-| s21_band | at least 10 dB | 25 | 16 | 21.7 | 32.2 |  |
-| s11_band | at most -8 dB | -16.5 | -15.8 | -15.8 | -10.3 |  |
-| s22_band | at most -5 dB | -2.18 | -2.21 | -2.45 | -2.21 |  |
-| mu | at least 1.05 | 1.12 | 1.13 | 1.1 | 1.11 |  |
+| s21_center | at least 13 dB | 23.2 | 16.5 | 21.7 | 29 |  |
+| s21_band | at least 10 dB | 22.6 | 15.3 | 20.9 | 28.4 |  |
+| s11_band | at most -8 dB | -13.8 | -20.1 | -14.6 | -10.8 |  |
+| s22_band | at most -5 dB | -11.6 | -11.8 | -13.7 | -10.7 |  |
+| mu | at least 1.05 | 1.2 | 1.15 | 1.18 | 1.12 |  |
 | nyquist | at most 0 | 0 | 0 | 0 | 0 |  |
-| op1db | at least 2 dBm | 1.51 | -1.31 | 0.128 | 5.54 |  |
-| vc_peak | at most 1.6 V | 1.46 | 1.42 | 1.43 | 1.56 |  |
-| pdc_quiescent | at most 50 mW | 47.8 |  |  |  |  |
-| pae (stretch) | at least 6 % | 2.43 |  |  |  |  |
-| gain_tran | at least 13 dB | 25.4 | 17.1 | 23.3 | 32.5 |  |
-| op1db_mismatch | at least 2 dBm |  |  |  |  | 1.19 |
+| op1db | at least 2 dBm | 7.32 | 4.27 | 5.13 | 9.9 |  |
+| vc_peak | at most 1.6 V | 1.48 | 1.44 | 1.46 | 1.52 |  |
+| pdc_quiescent | at most 50 mW | 48.1 |  |  |  |  |
+| pae (stretch) | at least 6 % | 8.7 |  |  |  |  |
+| gain_tran | at least 13 dB | 23.1 | 16.4 | 21.7 | 28.9 |  |
+| op1db_mismatch | at least 2 dBm |  |  |  |  | 7.1 |
 | evm | at most -22 dB | not measured | not measured | not measured | not measured | not measured |
 | model_p1db | at most 1 dB | not measured | not measured | not measured | not measured | not measured |
 | oip3 | at least 10 dBm | not measured | not measured | not measured | not measured | not measured |
 
-Netlists: schematic. Where a row is judged at 1.32 V or over samples, the worst value is shown.
+vc_peak is judged at 1.32 V at every corner. Where a row is judged at 1.32 V or over samples, the
+worst value is shown.
 
-Met on the schematic at every corner: S21, S11, mu, the interstage Nyquist count, the collector
-peak at 1.32 V, the transient gain and the quiescent power. Not met: S22 and output P1dB (at typ,
-slow_hot and slow_cold, and over the mismatch samples). Each miss, with its reason, is a row of
-`signoff/pending`, and `doc/failures/` holds a note for each design failure met so far. The
-load pull is described in `doc/failures/load-pull-fixed-drive.md`, and its plot is
-`doc/loadpull.png`.
+Every row that is built is met at every corner, on the extracted core. The model rows wait for the
+behavioural model and are listed in `signoff/pending`, with the other parts not yet built.
 
-## Load pull
+The compress bench also prints these figures at each corner's P1dB, in the same run. The driver's
+crest stays under the 1.6 V that every collector is held to.
 
-`make loadpull` runs `ricker_tx.loadpull` on the output stage at typ. The grid is 49 reflection
-coefficients in steps of 0.15 within |Γ| of 0.6, referred to 5 ohm at `arr_c` on the array side
-of the collector wiring, each run at 1.2 V and at 1.32 V, plus four check runs. The tuner sets
-the fundamental load alone and leaves the collector with the output match's own 2f0 and 3f0
-terminations. Each point is an 11 ns transient at a fixed 0 dBm of available drive. The run
-took 1100 s of ngspice CPU (9 minutes on two workers) and chose 2.51 ohm at `arr_c`, with
-7.65 dBm at the collector at 1.2 V and a 1.599 V peak at 1.32 V. That run used an earlier
-version of the output match. `doc/loadpull.png` is its plot.
+| Figure at P1dB | typ | typ at 1.32 V | slow_hot | slow_hot at 1.32 V | slow_cold | slow_cold at 1.32 V | fast_cold |
+|---|---|---|---|---|---|---|---|
+| driver collector crest (V) | 1.31 | 1.44 | 1.13 | 1.38 | 1.13 | 1.38 | 1.53 |
+| driver collector trough (V) | 0.94 | 1.04 | 0.852 | 1.07 | 0.892 | 1.12 | 0.987 |
+| output network loss, array to port (dB) | 1.33 | 1.33 | 1.51 | 1.52 | 1.47 | 1.47 | 1.17 |
+| array fundamental current (mA) | 39.3 | 42.5 | 28.3 | 33.2 | 31.3 | 35.4 | 50.7 |
+| array DC current (mA) | 25.7 | 27.4 | 19.7 | 21.7 | 20.5 | 22.6 | 34.3 |
+| array base bias sag (mV) | 1.97 | 2.28 | 2.71 | 3.66 | 1.3 | 1.6 | 1.15 |
 
-At a fixed drive the low loads are far into compression, so the chosen load gave an output
-P1dB of -1.3 dBm in the whole amplifier. The load now presented, 4.5 ohm with the array at
-20 mA, came from transient sweeps of the stage alone to its own P1dB at 2.5 to 8 ohm (the table
-is in `doc/failures/op1db-short.md`). The load pull is to do the same at every grid point, which
-is a row of `signoff/pending`.
+The output network loses 1.51 dB at slow_hot, 0.01 dB over the 1.5 dB that the architecture
+budgets for it. Every other corner is within it. `doc/compression-budget.md` splits the 1 dB of
+compression between the stages at slow_hot and fast_cold.
+
+The drawn core has its own configuration, `signoff/pa_core.toml`, whose run in the same session
+came back SIGNOFF PASS. DRC found no error, LVS matched, and the layout fault was caught by lvs. Its
+one row, gain_extracted, is the function bench's gain with the extracted core: 23.1 dB at typ,
+16.4 dB at slow_hot, 21.7 dB at slow_cold and 28.9 dB at fast_cold, against at least 13 dB.
+
+## Output network and load pull
+
+The output array sees 12.6 + j4.0 ohm at 61.5 GHz through a single low-pass section, with a 2f0
+trap at the collector, a plain shunt capacitor, a DC block that is part of the match, a 50 ohm
+port termination for low frequencies and a 50 ohm damper resonant near 125 GHz. The collector is
+fed from vcc through 11 ohm of rppd, 200 um wide, behind an 80 pH choke with a 2 pF cold-end
+bypass. As the drive rises the array's DC current rises, so the collector's DC level falls and
+the fast_cold peak stays under breakdown while slow_hot delivers its current. The network also
+resonates out the 45 fF that the drawn collector wiring adds at the array.
+
+`make loadpull` runs `ricker_tx.loadpull` on the output stage alone, outside CI, at slow_hot
+(P1dB power) and at fast_cold and 1.32 V (collector peak). The grid is 19 loads, referred to
+8 ohm on the array side of the collector wiring, for each of three feeds (5, 8 and 11 ohm of
+rppd). Every point is swept by a staircase to its own P1dB against a flat small-signal
+reference, with the feed and pa_match_out's 2f0 and 3f0 terminations in place. The load is the
+one with the most slow_hot P1dB power whose fast_cold peak stays at or under 1.55 V. It chose the
+11 ohm feed at 12.6 + j4.0 ohm, with 6.67 dBm at the array at slow_hot and a 1.50 V peak at
+fast_cold. The run took 1679 s of ngspice CPU at slow_hot and 1455 s at fast_cold, on two
+workers. `doc/loadpull.png` shows its contours.
+
+## Core layout
+
+`layout/pa_core.py` draws pa_core with klayout.db and the kit's PCells into
+`build/gds/pa_core.gds` (`make layout`). The output array is two rows of four Nx = 4 units, halves
+A and B placed ABBA over BAAB, with each unit's ballast and bypass under its emitter, a symmetric
+collector tap on TopMetal2 and a symmetric base feed. The output reference sits beside the array,
+and the driver with its reference on the left. The core is 198.2 um by 72.2 um, and its
+extraction adds 308 fF of wiring capacitance. The wiring between the devices and the four signal
+ports is carried one level up in `ricker_tx` as ind_q15 elements sized from the drawn wires.
+`doc/core-layout.md` gives the floorplan and those sizes, and `doc/pa_core_layout.png` is the
+picture.
+
+## Corners and crossings
+
+CI runs typ, slow_hot, slow_cold and fast_cold. The compress bench runs each corner again at
+1.32 V for vc_peak, and at eight fixed-seed mismatch samples at typ for op1db_mismatch. Outside
+CI, `make crossings` runs the short benches at the crossing corners and the bias deck everywhere,
+and `make rfcmim` runs sparams and function with the RF-path capacitors as cap_rfcmim.
+`doc/crossings.md` records both.
 
 ## Running it
 
-The project needs the ngspice 45 and `signoff` commands of this machine's image and the
-IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
-listed in `signoff/pending`.
+The project needs the ngspice 45 and `signoff` commands of this machine's image, the IHP SG13G2
+kit under `$PDK_ROOT`, and the machine's EDA Python with klayout (`$PYTHON_EXE`) for the layout.
+`signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 Set up the Python environment (numpy, scipy, scikit-rf, matplotlib, pytest) in `.venv`:
 
     make venv
 
-Run the tests and the whole sign-off, then print the open items:
+Run the tests, draw the core and run the whole sign-off of both configurations, then print the
+open items:
 
     make check
 
 `.ci/run` installs the system packages and calls `make check`.
 
 While designing, one bench runs at the typical corner with `make sparams` (or `stability`,
-`function`, `quiescent`, `compress`). `make loadpull` reruns the output stage load pull outside CI.
+`function`, `quiescent`, `compress`). `make layout` draws the core and `make layout-png` redraws
+its picture. `make loadpull`, `make crossings` and `make rfcmim` run outside CI.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `circuits/` | one subcircuit a file |
-| `benches/` | ngspice decks and the load pull configuration |
-| `ricker_tx/` | raw reader, FFT, S-parameters, stability, compression and load pull code |
-| `signoff/` | the locked limits copy, the configuration and the pending list |
+| `layout/` | the core's klayout.db script |
+| `benches/` | ngspice decks and the configurations of the runs outside CI |
+| `ricker_tx/` | raw reader, FFT, S-parameters, stability, compression, bias, load pull and table code |
+| `signoff/` | the locked limits copies, the two configurations and the pending list |
 | `tests/` | pytest checks, `cases/` and `faults/` |
-| `doc/` | design review table, design notes, plots |
+| `doc/` | design review table, design notes, failure notes, plots |
 
 ## Benches
 
 | Bench | Form | What it runs | CPU of one run at typ | Budget in the architecture |
 |---|---|---|---|---|
-| sparams | deck and post | two AC runs from 1 to 130 GHz, `ricker_tx.sparams` | about 1 s | 10 s |
-| stability | command | S-parameters and six interstage probes, each inductor loss form, `ricker_tx.stability_bench` | about 3 s | 60 s |
-| function | deck and post | 2 ns transient at -35 dBm, gain by FFT, `ricker_tx.function` | about 6 s | 60 s |
-| quiescent | deck | 20 ns transient with no drive | about 37 s | 30 s |
-| compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 225 to 340 s | 180 s |
-| loadpull | command, `make loadpull` only | 49 loads at 1.2 V and 1.32 V, `ricker_tx.loadpull` | 1100 s | none |
+| sparams | deck and post | two AC runs from 1 to 130 GHz, `ricker_tx.sparams` | 2.2 s | 10 s |
+| stability | command | S-parameters and six interstage probes, each inductor loss form, `ricker_tx.stability_bench` | 3.1 s | 60 s |
+| function | deck and post | 2 ns transient at -35 dBm, gain by FFT, `ricker_tx.function` | 5.4 s | 60 s |
+| quiescent | deck | 20 ns transient with no drive | 3.1 s | 30 s |
+| compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 312 to 429 s | 180 s |
+| loadpull | command, `make loadpull` only | 19 loads, three feeds, two corners, each to its own P1dB, `ricker_tx.loadpull` | 3134 s | none |
 
-The times are wall-clock times of `signoff sim` on one thread (the first four) and the ngspice
-CPU time that the compress and load pull scripts print, on the machine of the first cut. The
-quiescent bench is over its budget by about 20%, because the kit's HBTs keep the step small
-through the whole 20 ns. A compress run is over its budget by 25 to 90%. It holds each of about
-eight levels for 11 ns, and the two levels around P1dB for 26 ns, at a step of T/64, which comes
-to 380,000 to 460,000 time points at about 1,800 points a second. A whole `signoff run` on
-8 cores took 9 minutes (65 CPU minutes), most of it the sixteen compress runs (four corners,
-four more at 1.32 V, eight mismatch samples).
+The first four times are the user and system CPU of `signoff sim ... --corner typ --samples 0`
+on one thread, with the extracted core. The compress and load pull times are the ngspice CPU that
+their scripts print, over the sixteen compress runs of the results' `signoff run` (312 s for a
+mismatch sample at typ, 429 s at slow_hot). A compress run is over its budget by 73 to 138%. It
+holds two reference levels and about eight grid levels for 11 ns each, and the two levels around
+P1dB for 26 ns, at a step of T/64. The whole `signoff run signoff/ricker_tx.toml` took 916 s of
+wall time on 8 cores, most of it the sixteen compress runs (four corners, three more at 1.32 V,
+eight mismatch samples, and fast_cold once more at 1.32 V, which is its own supply).
 
 Every bench feeds vcc through 0.5 nH and 0.2 ohm, sinks IREF through a 100 uA source with
 1 Mohm across it, drives `rfin` from a 50 ohm source whose envelope ramps over 100 ps, loads

@@ -10,16 +10,10 @@ count, plate size). After each run it prints the wiring table below, so the figu
 
 ![pa_core](pa_core_layout.png)
 
-Figures at the sizes of commit 01c20cc: 192.8 um by 74.2 um; signoff's `pa_core.area_um2` = 14305;
-`pa_core.wiring_fF` = 292.5 fF. DRC is clean, LVS matches (39 devices, 7 ports), and the function bench's
-gain on the extracted core is as follows:
-
-| corner | extracted core | schematic core |
-|---|---|---|
-| typ | 22.13 dB | 23.80 dB |
-| slow_hot | 15.50 dB | 16.75 dB |
-| slow_cold | 20.68 dB | 22.00 dB |
-| fast_cold | 27.98 dB | 30.03 dB |
+The core of commit 24080b5 is 198.2 um by 72.2 um, with signoff's `pa_core.area_um2` = 14298 and
+`pa_core.wiring_fF` = 308.4 fF. In the `signoff run signoff/pa_core.toml` that the README names, DRC found
+no error, LVS matched, the layout fault was caught, and the function bench's gain on the extracted core was
+23.1 dB at typ, 16.4 dB at slow_hot, 21.7 dB at slow_cold and 28.9 dB at fast_cold.
 
 ## Floorplan
 
@@ -39,7 +33,7 @@ gain on the extracted core is as follows:
   It holds R_B (rppd, fed from the base bus), the Nx=2 reference with its rsil ballast under it, the rppd base
   resistor, and the 30 um cmim above it. That cmim's top plate is ib_out on TopMetal1, and its bottom plate
   lies on the upper ground bar.
-- **Driver** (left). Two rows of three Nx=4 units are laid out in the same way, with collector pillars and a trunk
+- **Driver** (left). Two rows of four Nx=4 units are laid out in the same way, with collector pillars and a trunk
   between the rows. drv_c leaves the trunk's centre upwards on TopMetal2 (3 um). Each emitter is stacked from
   Metal2 to TopMetal1 straight onto the row's ground bar (Metal5 and TopMetal1). The two base buses are joined
   by a Metal3 bar at the left end, and drv_b enters at that bar's centre from the left edge. R_B, the Nx=2
@@ -72,49 +66,50 @@ loop inductance is lower. Read these figures as upper estimates, within about 30
 | out_b | base bus, channel to outer unit (4) | M1+M2 | 31.6 | 1.0 | 23.8 each |
 | drv_b | strap, port to the bar | M3 | 3.5 | 1.2 | 1.4 |
 | drv_b | bar, centre to each row's bus (2) | M3 | 5.5 | 1.2 | 2.7 each |
-| drv_b | base bus, bar to outer unit (2) | M1+M2 | 36.8 | 1.0 | 28.9 each |
+| drv_b | base bus, bar to outer unit (2) | M1+M2 | 51.1 | 1.0 | 43.3 each |
 | drv_c | tap leg, trunk to port | TM2 | 8.9 | 3.0 | 3.1 |
-| drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 14.2 | 4.8 | 4.3 each |
+| drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 21.4 | 4.8 | 7.9 each |
 | gnd | array's lower bar, tie to outer unit (2) | M5 | 31.6 | 3.6 | 20.6 each |
 | gnd | array's end bars, lower to upper bar (2) | M5 | 52.2 | 4.2 | 37.9 each |
 | gnd | driver emitter stack to its bar | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 |
 
 To get one lumped value for each ind_q15 one level up, add the series segments to the tap point. Then add
 the distributed part (trunk, bar, buses), with each segment weighted by the square of the share of the
-current that it carries, and with parallel branches divided. This gives about:
+current that it carries, and with parallel branches divided. This gives the values that
+`circuits/ricker_tx.spice` carries:
 
-| xwire_* in circuits/ricker_tx.spice | now | from the drawn core |
-|---|---|---|
-| xwire_out_c (collector tap) | 18 pH | 16 pH (leg 13.4, trunk 2.5) |
-| xwire_out_b (array base feed) | 5 pH | 20 pH (feed 16.5, bar 1.1, buses 2.5) |
-| xwire_drv_b (driver base) | 5 pH | 7 pH (strap 1.4, bar 1.3, buses 4.4) |
-| xwire_drv_c (driver collector) | 5 pH | 4 pH (leg 3.1, trunk 1.0) |
-| xwire_gnd (ground) | 2 pH | about 3 pH with all three ties strapped (bars 2, ties 1); the upper row sees 34 pH more if only the lower bar is tied |
+| xwire_* in circuits/ricker_tx.spice | from the drawn core |
+|---|---|
+| xwire_out_c (collector tap) | 16 pH (leg 13.4, trunk 2.5) |
+| xwire_out_b (array base feed) | 20 pH (feed 16.5, bar 1.1, buses 2.5) |
+| xwire_drv_b (driver base) | 9 pH (strap 1.4, bar 1.3, buses 6.6) |
+| xwire_drv_c (driver collector) | 5 pH (leg 3.1, trunk 1.8) |
+| ground, not carried | about 3 pH with all three ties strapped (bars 2, ties 1); the upper row sees 34 pH more if only the lower bar is tied |
 
 The array's base feed is the long one. The bypass capacitors on the rows' outer sides put the bottom edge
-22 um from the lower base bus. With the wires above in place of the present xwire values, the function bench
-on the extracted core gives 23.19 dB at typ and 15.78 dB at slow_hot, against 22.13 and 15.50 dB with the
-present values. Most of the rise comes from out_b: its 20 pH adds to xlseries in pa_match_23, which tunes out
-the array's base capacitance.
+22 um from the lower base bus. Its 20 pH adds to xlseries in pa_match_23, which tunes out the array's base
+capacitance, and the match was tuned with it in place.
 
-**xwire_gnd simulates as nothing.** ngspice takes a node named gnd as node 0 inside every subcircuit, whatever
-its ports are called. pa_core's port gnd, and the core_gnd that it connects to, are therefore ground itself,
-so the inductor is shorted at both ends: 30 pH in xwire_gnd gave the same gain to the third decimal. A ground
-inductance would need the core's port (and the blocks') to be called something other than gnd.
+**The ground is not carried.** ngspice takes a node named gnd as node 0 inside every subcircuit, whatever
+its ports are called, so an inductor at pa_core's gnd port is shorted at both ends: 30 pH there gave the same
+gain to the third decimal. A ground inductance would need the core's port (and the blocks') to be called
+something other than gnd. `doc/failures/core-ground-wiring.md` and the core_wiring row of `signoff/pending`
+keep the case.
 
 **Emitter-bypass feed.** Each unit's path to its bypass is a via stack from the emitter's Metal2 to TopMetal1,
 about 4.4 um tall (Metal2 to the bottom of TopMetal1) over the 7.4 by 1.6 um landing, then 2.4 um of TopMetal1 feed, 16.4 um wide, onto the
-top plate. That is about 0.8 + 0.4 = 1.2 pH, not the 15 pH named in pa_output.spice's comment, so the
-0.46 pF bypass resonates near 200 GHz and stays capacitive in band. The ballast is reached by Metal3 and
+top plate. That is about 0.8 + 0.4 = 1.2 pH, so the 0.46 pF bypass resonates near 200 GHz and stays capacitive
+in band. The design no longer leans on the feed's inductance, so no run with it added to the extracted
+netlist was made. The ballast is reached by Metal3 and
 Metal4, 7.4 um wide and 4.3 um long from the emitter to the ballast's upper end.
 
 ## Capacitance that the extraction adds
 
-These are from the extraction by signoff (Magic, capacitance only): drv_c 27.6 fF (26.8 fF of it to ground,
-mostly the collector pillars, the trunk, and the driver's grounded emitter stacks beside them), drv_b 27.7 fF,
-out_b 51.3 fF (28.3 fF to ground, 20.5 fF to the emitters, through the base buses under the emitter straps),
-out_c 45.3 fF (23.2 fF to the emitters, which are bypassed, and 20.3 fF to ground), ib_drv 17.5 fF and
-ib_out 12.2 fF. Earlier cuts of the layout showed the following:
+These are from the extraction by signoff (Magic, capacitance only) of the core of commit 24080b5: drv_c
+36.2 fF (35.1 fF of it to ground, mostly the collector pillars, the trunk, and the driver's grounded emitter
+stacks beside them), drv_b 34.7 fF, out_b 51.3 fF (28.3 fF to ground, the rest to the emitters, through the
+base buses under the emitter straps), out_c 45.3 fF (20.3 fF to ground, most of the rest to the emitters,
+which are bypassed), ib_drv 18.2 fF and ib_out 11.8 fF. Earlier cuts of the layout showed the following:
 
 - The interstage nodes cost the most. With the earlier circuits, removing drv_c's wiring capacitance
   gained 1.3 dB at typ, out_b's 0.8 dB, and out_c's or drv_b's 0.25 dB each.
@@ -122,9 +117,7 @@ ib_out 12.2 fF. Earlier cuts of the layout showed the following:
   the collector, and the collector's upper metals rise 0.8 um clear of the emitter's Metal2.
 - Narrowing the Metal2 to Metal5 pillars to 2 um, and the base bus to 1 um, cut a few fF more.
 
-The interstage match was tuned without these loads. Lowering the choke in pa_match_23 raised the extracted
-gain: 39.3 to 34 pH gave 0.8 dB with the earlier circuits. Whether that holds on the schematic was not
-checked at that time. The matches were later tuned on the whole amplifier with the extracted core in place.
+The interstage and input matches were tuned with the extracted core in place.
 
 ## The layout fault
 

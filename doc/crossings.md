@@ -1,0 +1,111 @@
+# Crossing corners
+
+CI runs the benches at typ, slow_hot, slow_cold and fast_cold. Before the corners count as
+closed, each block's shortest bench also runs once at the crossings that the specification's
+ranges allow. For the amplifier these are sparams, stability and function. For pa_bias it is
+the bias deck. `make crossings` runs them with `benches/crossings.toml`, which CI does not read.
+
+## Corners
+
+- Slow and cold (ss, 1.08 V, -20 C, res, cap and hbt wcs) is slow_cold itself. CI runs the
+  amplifier benches there, so only the bias deck runs there in this run.
+- fast_hot_low is ff, 1.08 V, 85 C, with res, cap and hbt bcs.
+- passives_slow has res and cap wcs against hbt bcs, at ff, 1.32 V and -20 C. The fast
+  transistors give the most gain there, so mu and the input match are nearest their limits,
+  and the slow passives detune the matches against the fast devices.
+- passives_fast has res and cap bcs against hbt wcs, at ss, 1.08 V and 85 C, where the gain
+  and S21 are lowest.
+
+The bias deck also runs at the four CI corners, since no CI bench reports the bias.
+
+## Bias deck
+
+`benches/bias.sp` has the same harness as the other decks (supply through 0.5 nH and 0.2 ohm,
+100 uA reference with 1 Mohm across it, 50 ohm at both ports) and no drive. A failed operating
+point can turn into a transient one without any message, so the deck runs 4 ns of transient
+after it. `ricker_tx.bias` then averages the last quarter of the run and fails if any figure
+moved from the quarter before.
+
+- The reference collector voltages are the mirror outputs `ib_pre`, `ib_drv` and `ib_out`.
+- Each mirror error is the PMOS model's own drain current against its set current. The set
+  current is 100 uA times the output device's W·m/L over the input device's W/L, both read
+  from the netlist, which gives ten units for each of the three outputs now. The 1 Mohm across
+  the reference adds 0.5 to 0.9% to the input current, and that is part of the error.
+- Each idle collector current is the DC current of the inductor in series with that collector.
+  These are the choke of pa_match_12 for the pre-driver and the top level's collector wiring
+  inductors for the driver and the output array. In the parallel-loss form of ind_q15 the
+  inductor alone carries the DC current.
+
+## Results
+
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot_low | passives_slow | passives_fast | Met |
+|---|---|---|---|---|---|---|---|---|---|
+| s21_center (dB) | at least 13 | CI | CI | CI | CI | 23.28 | 30.65 | 15.31 | yes |
+| s21_band (dB) | at least 10 | CI | CI | CI | CI | 22.62 | 30.62 | 14.62 | yes |
+| s11_band (dB) | at most -8 | CI | CI | CI | CI | -13.36 | -12.50 | -14.38 | yes |
+| s22_band (dB) | at most -5 | CI | CI | CI | CI | -9.08 | -15.59 | -9.12 | yes |
+| mu | at least 1.05 | CI | CI | CI | CI | 1.195 | 1.090 | 1.195 | yes |
+| nyquist | at most 0 | CI | CI | CI | CI | 0 | 0 | 0 | yes |
+| gain_tran (dB) | at least 13 | CI | CI | CI | CI | 23.25 | 30.59 | 15.29 | yes |
+| highest reference collector (V) | under 0.9 when cold | 0.849 | 0.811 | 0.894 | 0.876 | 0.787 | 0.876 | 0.811 | yes |
+| worst mirror error (%) | at most 3 at slow_cold | +1.05 | -0.15 | -2.58 | +2.39 | +1.21 | +2.78 | -0.35 | yes |
+| pre-driver idle current (mA) | none | 4.18 | 4.01 | 3.94 | 4.40 | 4.16 | 4.41 | 4.00 | |
+| driver idle current (mA) | none | 16.50 | 15.48 | 15.51 | 17.57 | 16.49 | 17.62 | 15.39 | |
+| output idle current (mA) | none | 16.23 | 15.28 | 15.27 | 17.13 | 16.25 | 17.09 | 15.27 | |
+
+"CI" marks a figure that `signoff run` judges at that corner on every landing, so this run does
+not repeat it. A negative mirror error means the output gives less than its set current. The
+0.9 V bound on a cold reference collector is the specification's. The 3% bound on the mirror
+is the one that the bias design works to at slow_cold, and it is not a specification row.
+
+Every figure comes from one `make crossings` on the circuits of commit 24080b5, with pa_core
+from its extracted layout and every other block from its schematic. That is `signoff sim
+benches/crossings.toml sparams stability function bias --corner
+fast_hot_low,passives_slow,passives_fast -j 2` and `signoff sim benches/crossings.toml bias
+--corner typ,slow_hot,slow_cold,fast_cold -j 2`.
+
+No block stops working and no row is missed at any crossing. The least margins are S21 at
+passives_fast (2.3 dB over its limit), where the slow transistors meet the lowest supply and the
+highest temperature, and mu at passives_slow (1.090), where the fast transistors give the most
+gain. No crossing needed its own row in the project's configuration.
+
+An earlier run of the same benches, on an intermediate version of the circuits with a six-unit
+driver and the first interstage matches, found S11 of -7.04 dB and a stability sweep that could
+not decide at passives_slow, and the output reference at 0.904 V with a 3.6% mirror error at
+slow_cold. The matches were tuned again over every corner and loss form, every reference moved to
+0.5 mA an emitter, and the mirror devices to 2 um, and this run is on the result. At that
+passives_slow case, the stability bench stopped because at `pre_c` the phase of 1 + G jumped
+0.37 turn between two points of its 400-a-decade sweep near 48.6 GHz. A rerun of its probe
+sweeps with 0.5 MHz steps from 40 to 60 GHz counted no encirclement at any probe in either loss
+form, so the bench had stopped for its sweep density and not for an oscillation. A check that
+cannot decide still fails, as it should.
+
+## RF MIM run
+
+`make rfcmim` writes copies of the circuits into `build/rfcmim/` with the RF-path capacitors as
+the kit's cap_rfcmim, with its substrate terminal on gnd. These are the DC blocks and shunt
+capacitors of the four matches, the 2f0 trap capacitor and the eight ballast bypasses. It then
+runs sparams and function at typ on `benches/rfcmim.toml`, which points the schematics at those
+copies, and on the plain circuits, and prints the differences (`ricker_tx.rfcmim compare`). Both
+runs use the schematic core, since the drawn core's extraction knows nothing of the RF model.
+
+| Row | cap_cmim | cap_rfcmim | Difference |
+|---|---|---|---|
+| s21_center (dB) | 24.75 | 24.35 | -0.40 |
+| s21_band (dB) | 23.88 | 23.11 | -0.77 |
+| s11_band (dB) | -15.14 | -14.99 | +0.15 |
+| s22_band (dB) | -11.24 | -12.77 | -1.54 |
+| gain_tran (dB) | 24.71 | 24.31 | -0.40 |
+
+These figures come from one `make rfcmim` on the circuits of commit 24080b5. The plate and feed
+inductance of the RF model costs 0.4 dB at 61.5 GHz and 0.8 dB at the band's worst edge, and
+every row stays met. mu from the sparams bench's two-port fell from 1.230 to 1.076 in the
+parallel-loss form, still over 1.05.
+
+An earlier run, on the intermediate circuits, lost 5.5 dB, nearly all of it in a 198 fF shunt
+capacitor of pa_match_12 that the RF model makes act as about 335 fF at 61.5 GHz. The retuned
+match uses 149 fF there.
+
+Three capacitors are smaller than the 7 um that the kit's RF model is stated for: the DC block of
+pa_match_12 (6.05 um) and the shunt capacitors of pa_match_23 (5.36 um) and pa_match_in
+(4.28 um). Their RF figures are extrapolated, and the script prints such cases as notes.
