@@ -51,7 +51,7 @@ loadpull: venv
 
 # CROSSINGS
 # Outside CI. The short benches at the crossing corners, then the bias deck at the four corners.
-CROSSINGS := fast_hot_low,passives_slow,passives_fast
+CROSSINGS := fast_hot_low,passives_slow,passives_fast,capacitors_typical,capacitors_slow
 
 crossings: venv layout
 	@mkdir -p build; status=0; \

@@ -5,7 +5,7 @@
 * resistor. The feed is sized with its contacts and rsil's temperature coefficient, since
 * its drop counts against the driver's trough at slow_hot.
 xlchoke c rail ind_q15 l=29.8p                 ; 11 ohm at f0, resonates the driver collector capacitance
-xrfeed vcc rail gnd rsil w=8u l=2.5u           ; 3.3 ohm with contacts at 25 C, 40 mV at 12 mA
+xrfeed vcc rail gnd rsil w=8u l=2.5u           ; 3.3 ohm with contacts at 25 C, 55 mV at 16.5 mA
 xcrf rail gnd cap_cmim w=25.5u l=25.5u         ; 1 pF, holds the rail in band
 xrdamp rail damp gnd rsil w=5u l=0.5u          ; 2.5 ohm damper
 xcbig damp gnd cap_cmim w=51.6u l=51.6u        ; 4 pF
