@@ -206,6 +206,44 @@ Cases found while building the first cut
      - vc_peak row. The core's ground connection is not modelled, which is listed in
        ``signoff/pending``
 
+Review of the changes to the revised plan
+-----------------------------------------
+
+The changes listed under "Changes since the review" below had one more review, by a reviewer who
+had no part in the design and was given the specification, the plan, the earlier reviews, the
+circuits and the extracted core. It worked cases by hand and with scratch operating-point and
+AC runs of the whole amplifier, whose nominal figures matched the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - mu fails with fast transistors and typical or slow capacitors (ff, 1.32 V, -20 C, res and
+       hbt bcs). With typical capacitors mu fell to -0.23 at 45 GHz, and with slow capacitors to
+       -1.37 at 43 GHz, where the pre-driver's input showed a negative resistance. The 270 ohm
+       pre-driver base feed left too little loading there.
+     - serious
+     - The pre-driver's R_B is 135 ohm, which costs about 0.3 dB of S21 at slow_hot.
+     - ``make crossings`` (capacitors_typical and capacitors_slow, ``doc/crossings.md``)
+   * - 21
+     - The quiescent power at typ has 1.9 mW of margin, less than its spread over mismatch.
+       Scratch runs with the kit's mismatch libraries at seeds 1 to 12 gave 44.2 to 52.4 mW,
+       three of them over 50 mW. The specification's row is the nominal typical corner.
+     - moderate
+     - None yet. A 3 mA pre-driver would save about 1.2 mW, which was not run.
+     - pdc_quiescent at typ. The margin is listed in ``signoff/pending``
+   * - 22
+     - The comment on the driver's rail feed still gave its drop at 12 mA.
+     - minor
+     - Comment corrected to 55 mV at 16.5 mA.
+     - none needed
+
 Changes since the review
 ------------------------
 
@@ -219,12 +257,11 @@ The circuits follow the revised plan with these differences.
   and 16 mA raised op1db there by 0.7 dB (``doc/failures/op1db-short.md``).
 - The output network carries a 50 ohm damper resonant near 125 GHz at its port, since the
   low-pass match alone left |S22| near 0.96 at 130 GHz and mu at 1.04.
-- The base feeds are 270, 100 and 50 ohm, two to five times the stage input at 61.5 GHz rather
-  than ten. Isolating all three with an ideal choke in a scratch copy of the whole amplifier
+- The base feeds are 135, 100 and 50 ohm, one to five times the stage input at 61.5 GHz rather
+  than ten (the pre-driver's was 270 ohm until case 20). Isolating all three with an ideal choke in a scratch copy of the whole amplifier
   (extracted core) raised S21 by 1.9 dB at slow_hot but dropped mu at fast_cold from 1.10 to
   0.61 in the series-loss form, so their loading is part of the amplifier's stability margin and
   they stay. The figures are from the six-unit driver, before it moved to 16 mA.
 
-These changes have not had an independent review, which ``signoff/pending`` lists. Quiescent
-power at typ is 48.1 mW against the specification's 50 mW, from the run that the README's
+These changes had the review above. Quiescent power at typ is 48.1 mW against the specification's 50 mW, from the run that the README's
 results table names.
