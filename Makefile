@@ -45,9 +45,14 @@ sparams stability function quiescent compress: venv
 	signoff sim signoff/ricker_tx.toml $@ --corner typ
 
 # LOAD PULL
-# Outside CI. Rewrites doc/loadpull.png and prints the chosen load.
+# Outside CI. The grid at each corner, the confirmation of the interpolated choice, then
+# doc/loadpull.png and the chosen load and feed.
 loadpull: venv
-	signoff sim benches/loadpull.toml loadpull --corner typ
+	signoff sim benches/loadpull.toml loadpull --corner slow_hot
+	signoff sim benches/loadpull.toml loadpull --corner fast_cold
+	signoff sim benches/loadpull.toml loadpull_confirm --corner slow_hot
+	signoff sim benches/loadpull.toml loadpull_confirm --corner fast_cold
+	$(PYTHON) -m ricker_tx.loadpull combine
 
 # CROSSINGS
 # Outside CI. The short benches at the crossing corners, then the bias deck at the four corners.

@@ -7,7 +7,7 @@ xrdamp damp gnd gnd rsil w=2u l=1.6u                 ; 10 ohm, near the bond wir
 * COLLECTOR FEED
 * The feed's drop grows with the rectified collector current, so the collector's DC level
 * falls as the drive rises and the peak at fast_cold stays under breakdown. It is rppd for
-* its small temperature coefficient, and the load pull chose it with the load. The cold-end
+* its small temperature coefficient, and a load pull run chose it with the load. The cold-end
 * bypass keeps the RC near 22 ps, so the drop follows the envelope of a 2 GBd signal.
 xrfeed vcc cold gnd rppd w=200u l=8.19u              ; 11 ohm, 0.2 mA/um at 40 mA
 xccold cold gnd cap_cmim w=36.5u l=36.5u             ; 2 pF, holds the choke's cold end
@@ -19,8 +19,8 @@ xtrapl c trap ind_q15 l=2p
 xtrapc trap gnd cap_cmim w=9.66u l=9.66u             ; 141 fF
 
 * MATCH
-* The array sees 12.6 + j4.0 ohm at f0, the load pull's choice, with the drawn collector
-* wiring's capacitance resonated out.
+* Sized for 12.6 + j4.0 ohm at the array with the drawn collector wiring's capacitance
+* resonated out. With the damper in place the array sees about 12.1 + j6.3 ohm at typ.
 xlseries c mid ind_q15 l=53.8p                       ; series arm
 xcshunt mid gnd cap_cmim w=8.56u l=8.56u             ; 111 fF shunt arm
 xcblock mid rf cap_cmim w=13.90u l=13.90u            ; 292 fF DC block, part of the match

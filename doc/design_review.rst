@@ -139,9 +139,9 @@ pre-driver) unless another run is named.
      - The 4.5 ohm output network lost 1.9 to 2.7 dB from the array to the port, so at slow_hot
        the stage had to give more current than it can before compressing.
      - serious
-     - The network presents the load pull's 12.6 + j4.0 ohm to the array, through a single
-       low-pass section with a plain shunt capacitor, the 2f0 trap at the collector and no lossy
-       arm across the fundamental path.
+     - The network presents about 12 + j6 ohm to the array, near a load pull's choice, through
+       a single low-pass section with a plain shunt capacitor, the 2f0 trap at the collector and
+       no lossy arm across the fundamental path.
      - The compress bench prints network_loss_db at P1dB: 1.17 dB at fast_cold to 1.52 dB at
        slow_hot and 1.32 V, 0.02 dB over the 1.5 dB budget there
    * - 14
@@ -150,7 +150,7 @@ pre-driver) unless another run is named.
        array's base sags its bias by about 15 mV at slow_hot.
      - serious
      - The output collector is fed from vcc through 11 ohm of rppd, 200 um wide, whose drop
-       grows with the rectified current, and the load pull chose the feed with the load. The
+       grows with the rectified current, and the load pull sets the feed with the load. The
        output reference is Nx = 2 at 1:16 and R_B is 50 ohm.
      - op1db at every corner (4.27 dBm at slow_hot), vc_peak (1.52 V at fast_cold); the compress
        bench's bias_sag_mv (3.7 mV at most); ``make loadpull``

@@ -32,9 +32,9 @@ xdut rfin rfout vcc iref 0 ricker_tx
 # The default reltol of 1e-3 lets the rectified bias current drift and moves the gain near
 # compression by most of a dB, so the runs use 1e-4, which agrees with 1e-5 to 0.02 dB.
 RELTOL = 1e-4
-SEARCH_TOP_DBM = -5.0
-SEARCH_BACKOFF_DB = 4.0
-SEARCH_RUNS = 2
+# The search stops 2 dB past the slowest corner's input P1dB. Driven further, the kit's HBT
+# stalled ngspice's step control at fast_cold (-5 dBm, 13 dB past P1dB there).
+SEARCH_TOP_DBM = -9.0
 SEARCH_HOLD = 1e-9
 BRACKET_HALF_DB = 0.5
 RECENTRED_HALF_DB = 0.25
@@ -252,21 +252,9 @@ def run(circuits, divisor):
               f"and {seconds:.1f} s of CPU", file=sys.stderr)
         return measure(plot, levels, guard, full)
 
-    # Short holds leave the thermal state behind, so the search only places the bracket. Far
-    # past P1dB the kit's HBT can stall ngspice's step control, so a failed search is run once
-    # more with its top level lower.
-    top = SEARCH_TOP_DBM
-    for attempt in range(1, SEARCH_RUNS + 1):
-        try:
-            search = sweep("search" if attempt == 1 else f"search{attempt}",
-                           [(pin, SEARCH_HOLD) for pin in compress.grid_levels(top)],
-                           guard=False, full=False)
-            break
-        except BenchError as error:
-            if attempt == SEARCH_RUNS:
-                raise
-            top -= SEARCH_BACKOFF_DB
-            print(f"compress: {error}; the search runs again up to {top:g} dBm", file=sys.stderr)
+    # Short holds leave the thermal state behind, so the search only places the bracket.
+    search = sweep("search", [(pin, SEARCH_HOLD) for pin in compress.grid_levels(SEARCH_TOP_DBM)],
+                   guard=False, full=False)
     estimate, _ = compress.crossing(search.pin_dbm, search.pout_dbm - search.pin_dbm)
 
     # A final run that misses is repeated with only the reference level under the new bracket,

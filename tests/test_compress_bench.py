@@ -241,27 +241,3 @@ def test_flow_without_compression_fails(monkeypatch, capsys, bench_environment):
     assert "never 1 dB" in capsys.readouterr().err
     assert runs == ["search"]
 
-
-def test_flow_runs_the_search_again_lower_when_ngspice_fails(monkeypatch, capsys, bench_environment):
-    runs = []
-    limiter = fake_simulator(lambda name: 0.5, runs)
-
-    def stalls_far_past_p1db(folder, name, text, stop):
-        if name == "search":
-            runs.append(name)
-            raise BenchError("ngspice reported 'Timestep too small'")
-        return limiter(folder, name, text, stop)
-
-    monkeypatch.setattr(compress_bench, "simulate", stalls_far_past_p1db)
-    assert compress_bench.main(bench_environment) == 0
-    assert runs == ["search", "search2", "final1"]
-    assert "runs again up to -9 dBm" in capsys.readouterr().err
-
-
-def test_flow_fails_when_every_search_fails(monkeypatch, capsys, bench_environment):
-    def always_stalls(folder, name, text, stop):
-        raise BenchError(f"ngspice reported 'Timestep too small' in {name}")
-
-    monkeypatch.setattr(compress_bench, "simulate", always_stalls)
-    assert compress_bench.main(bench_environment) == 1
-    assert "search2" in capsys.readouterr().err

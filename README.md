@@ -5,8 +5,8 @@ from a 50 ohm source and drives a 50 ohm antenna port from a 1.2 V supply (1.08 
 -20 to 85 C. Three common-emitter npn13G2 stages (4, 16 and 16 mA at idle) are biased from
 diode-connected npn13G2 references at 0.5 mA an emitter, which take their currents from an
 sg13_lv PMOS mirror of a 100 uA bench reference. The output array is fed through an 11 ohm rppd
-resistor whose drop grows with the rectified current, and the output network presents it
-12.6 + j4.0 ohm, the load that a transient load pull chose. The driver and output stages with
+resistor whose drop grows with the rectified current, and the output network presents it about
+12 + j6 ohm, near a load that a transient load pull chose. The driver and output stages with
 their references form pa_core, which is drawn, checked and extracted. All circuits are
 hand-written SPICE run in ngspice 45.
 
@@ -75,23 +75,42 @@ one row, gain_extracted, is the function bench's gain with the extracted core: 2
 
 ## Output network and load pull
 
-The output array sees 12.6 + j4.0 ohm at 61.5 GHz through a single low-pass section, with a 2f0
-trap at the collector, a plain shunt capacitor, a DC block that is part of the match, a 50 ohm
-port termination for low frequencies and a 50 ohm damper resonant near 125 GHz. The collector is
-fed from vcc through 11 ohm of rppd, 200 um wide, behind an 80 pH choke with a 2 pF cold-end
-bypass. As the drive rises the array's DC current rises, so the collector's DC level falls and
-the fast_cold peak stays under breakdown while slow_hot delivers its current. The network also
-resonates out the 45 fF that the drawn collector wiring adds at the array.
+The output network is a single low-pass section, with a 2f0 trap at the collector, a plain shunt
+capacitor, a DC block that is part of the match, a 50 ohm port termination for low frequencies
+and a 50 ohm damper resonant near 125 GHz. The collector is fed from vcc through 11 ohm of rppd,
+200 um wide, behind an 80 pH choke with a 2 pF cold-end bypass. As the drive rises the array's
+DC current rises, so the collector's DC level falls and the fast_cold peak stays under breakdown
+while slow_hot delivers its current.
 
-`make loadpull` runs `ricker_tx.loadpull` on the output stage alone, outside CI, at slow_hot
-(P1dB power) and at fast_cold and 1.32 V (collector peak). The grid is 19 loads, referred to
-8 ohm on the array side of the collector wiring, for each of three feeds (5, 8 and 11 ohm of
-rppd). Every point is swept by a staircase to its own P1dB against a flat small-signal
-reference, with the feed and pa_match_out's 2f0 and 3f0 terminations in place. The load is the
-one with the most slow_hot P1dB power whose fast_cold peak stays at or under 1.55 V. It chose the
-11 ohm feed at 12.6 + j4.0 ohm, with 6.67 dBm at the array at slow_hot and a 1.50 V peak at
-fast_cold. The run took 1679 s of ngspice CPU at slow_hot and 1455 s at fast_cold, on two
-workers. `doc/loadpull.png` shows its contours.
+It was designed for 12.6 + j4.0 ohm at the array, the choice of an intermediate load pull run for
+the 11 ohm feed, with the 45 fF that the drawn collector wiring adds across the array resonated
+out. An AC run of pa_match_out with its wiring (scratch deck, schematic) shows that it presents
+9.5 + j7.5 ohm at typ on the array side of the wiring, which is 12.1 + j6.3 ohm with the 45 fF
+across it. The damper, added after the network was designed, and the model's own capacitor
+edges account for most of the difference.
+
+`make loadpull` runs `ricker_tx.loadpull` on the output stage alone, outside CI, at slow_hot (P1dB
+power) and at fast_cold and 1.32 V (collector peak). Its grid is 19 loads on a hexagonal grid
+within |Γ| of 1/3, referred to 8 ohm on the array side of the collector wiring (4 to 16 ohm on the
+real axis, up to about ±6 ohm of reactance), for each of three feeds (8, 9.5 and 11 ohm of rppd,
+200 um wide). Every point is driven by a staircase to its own P1dB against a flat small-signal
+reference (two levels 10 dB apart that must agree within 0.02 dB), with the feed and
+pa_match_out's 2f0 and 3f0 terminations in place. The tuner sets the fundamental alone. Between
+grid points the choice is interpolated, aimed 5 mV under the limit, and simulated again at both
+corners. The load is the one with the most slow_hot P1dB power whose fast_cold peak stays at or
+under 1.55 V.
+
+| Feed | Best load at the array | P1dB at slow_hot, array | Peak at fast_cold |
+|---|---|---|---|
+| 8 ohm | 10.75 + j3.26 ohm, interpolated and simulated | 6.96 dBm | 1.540 V |
+| 9.5 ohm | 12.12 + j3.77 ohm, interpolated and simulated | 6.96 dBm | 1.542 V |
+| 11 ohm | 12.57 + j3.96 ohm, grid point | 6.69 dBm | 1.502 V |
+
+The final run chose the 8 ohm feed at 10.75 + j3.26 ohm. The amplifier still has the 11 ohm
+feed, which gives the stage 0.27 dB less at slow_hot, and moving the network to the final choice
+is listed in `signoff/pending`. The run took 1718 s of ngspice CPU at slow_hot and 1707 s at
+fast_cold, 29 minutes of wall time on two workers, on the schematic netlists of the output stage,
+pa_match_out and pa_bias as of commit d4fd046. `doc/loadpull.png` shows its contours.
 
 ## Core layout
 
@@ -156,7 +175,7 @@ its picture. `make loadpull`, `make crossings` and `make rfcmim` run outside CI.
 | function | deck and post | 2 ns transient at -35 dBm, gain by FFT, `ricker_tx.function` | 5.4 s | 60 s |
 | quiescent | deck | 20 ns transient with no drive | 3.1 s | 30 s |
 | compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 312 to 429 s | 180 s |
-| loadpull | command, `make loadpull` only | 19 loads, three feeds, two corners, each to its own P1dB, `ricker_tx.loadpull` | 3134 s | none |
+| loadpull | command, `make loadpull` only | 19 loads, three feeds, two corners, each to its own P1dB, `ricker_tx.loadpull` | 3425 s | none |
 
 The first four times are the user and system CPU of `signoff sim ... --corner typ --samples 0`
 on one thread, with the extracted core. The compress and load pull times are the ngspice CPU that

@@ -36,7 +36,7 @@ The final design has the load pull's network and a 16 mA driver.
 - At fast_cold the pre-driver compresses 0.3 dB and the driver expands 0.34 dB, so the two
   cancel and the output stage alone sets the P1dB.
 - The final network loses more than the 8 ohm one at slow_hot (1.51 against 0.89 dB), but the
-  higher load lets the array deliver 28 mA at 12.6 ohm instead of 23 mA at 8 ohm, which is
+  higher load lets the array deliver 28 mA at about 12 ohm instead of 23 mA at 8 ohm, which is
   worth more.
 
 ## Runs

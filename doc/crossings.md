@@ -15,6 +15,9 @@ the bias deck. `make crossings` runs them with `benches/crossings.toml`, which C
   and the slow passives detune the matches against the fast devices.
 - passives_fast has res and cap bcs against hbt wcs, at ss, 1.08 V and 85 C, where the gain
   and S21 are lowest.
+- capacitors_typical and capacitors_slow have res and hbt bcs with typical or slow capacitors,
+  at ff, 1.32 V and -20 C. The capacitors move the input match's resonance near 45 GHz against
+  the fast pre-driver.
 
 The bias deck also runs at the four CI corners, since no CI bench reports the bias.
 
@@ -38,36 +41,42 @@ moved from the quarter before.
 
 ## Results
 
-| Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot_low | passives_slow | passives_fast | Met |
-|---|---|---|---|---|---|---|---|---|---|
-| s21_center (dB) | at least 13 | CI | CI | CI | CI | 23.28 | 30.65 | 15.31 | yes |
-| s21_band (dB) | at least 10 | CI | CI | CI | CI | 22.62 | 30.62 | 14.62 | yes |
-| s11_band (dB) | at most -8 | CI | CI | CI | CI | -13.36 | -12.50 | -14.38 | yes |
-| s22_band (dB) | at most -5 | CI | CI | CI | CI | -9.08 | -15.59 | -9.12 | yes |
-| mu | at least 1.05 | CI | CI | CI | CI | 1.195 | 1.090 | 1.195 | yes |
-| nyquist | at most 0 | CI | CI | CI | CI | 0 | 0 | 0 | yes |
-| gain_tran (dB) | at least 13 | CI | CI | CI | CI | 23.25 | 30.59 | 15.29 | yes |
-| highest reference collector (V) | under 0.9 when cold | 0.849 | 0.811 | 0.894 | 0.876 | 0.787 | 0.876 | 0.811 | yes |
-| worst mirror error (%) | at most 3 at slow_cold | +1.05 | -0.15 | -2.58 | +2.39 | +1.21 | +2.78 | -0.35 | yes |
-| pre-driver idle current (mA) | none | 4.18 | 4.01 | 3.94 | 4.40 | 4.16 | 4.41 | 4.00 | |
-| driver idle current (mA) | none | 16.50 | 15.48 | 15.51 | 17.57 | 16.49 | 17.62 | 15.39 | |
-| output idle current (mA) | none | 16.23 | 15.28 | 15.27 | 17.13 | 16.25 | 17.09 | 15.27 | |
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot_low | passives_slow | passives_fast | capacitors_typical | capacitors_slow | Met |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| s21_center (dB) | at least 13 | CI | CI | CI | CI | 22.87 | 30.31 | 14.89 | 29.72 | 30.68 | yes |
+| s21_band (dB) | at least 10 | CI | CI | CI | CI | 22.20 | 30.23 | 14.17 | 29.35 | 30.56 | yes |
+| s11_band (dB) | at most -8 | CI | CI | CI | CI | -14.14 | -13.49 | -15.18 | -11.51 | -11.49 | yes |
+| s22_band (dB) | at most -5 | CI | CI | CI | CI | -9.02 | -14.92 | -9.04 | -12.50 | -14.62 | yes |
+| mu | at least 1.05 | CI | CI | CI | CI | 1.195 | 1.111 | 1.195 | 1.106 | 1.069 | yes |
+| nyquist | at most 0 | CI | CI | CI | CI | 0 | 0 | 0 | 0 | 0 | yes |
+| gain_tran (dB) | at least 13 | CI | CI | CI | CI | 22.84 | 30.25 | 14.86 | 29.67 | 30.62 | yes |
+| highest reference collector (V) | under 0.9 when cold | 0.849 | 0.811 | 0.894 | 0.876 | 0.787 | 0.876 | 0.810 | 0.876 | 0.876 | yes |
+| worst mirror error (%) | at most 3 at slow_cold | +1.06 | -0.15 | -2.58 | +2.39 | +1.22 | +2.79 | -0.34 | +2.39 | +2.39 | yes |
+| pre-driver idle current (mA) | none | 4.19 | 4.01 | 3.94 | 4.41 | 4.16 | 4.41 | 4.01 | 4.41 | 4.41 | |
+| driver idle current (mA) | none | 16.50 | 15.48 | 15.51 | 17.57 | 16.49 | 17.62 | 15.39 | 17.57 | 17.57 | |
+| output idle current (mA) | none | 16.23 | 15.28 | 15.27 | 17.13 | 16.25 | 17.09 | 15.27 | 17.13 | 17.13 | |
 
 "CI" marks a figure that `signoff run` judges at that corner on every landing, so this run does
 not repeat it. A negative mirror error means the output gives less than its set current. The
 0.9 V bound on a cold reference collector is the specification's. The 3% bound on the mirror
 is the one that the bias design works to at slow_cold, and it is not a specification row.
 
-Every figure comes from one `make crossings` on the circuits of commit 24080b5, with pa_core
+Every figure comes from one `make crossings` on the circuits of commit 68a5307, with pa_core
 from its extracted layout and every other block from its schematic. That is `signoff sim
 benches/crossings.toml sparams stability function bias --corner
-fast_hot_low,passives_slow,passives_fast -j 2` and `signoff sim benches/crossings.toml bias
---corner typ,slow_hot,slow_cold,fast_cold -j 2`.
+fast_hot_low,passives_slow,passives_fast,capacitors_typical,capacitors_slow -j 2` and
+`signoff sim benches/crossings.toml bias --corner typ,slow_hot,slow_cold,fast_cold -j 2`.
 
 No block stops working and no row is missed at any crossing. The least margins are S21 at
-passives_fast (2.3 dB over its limit), where the slow transistors meet the lowest supply and the
-highest temperature, and mu at passives_slow (1.090), where the fast transistors give the most
-gain. No crossing needed its own row in the project's configuration.
+passives_fast (1.9 dB over its limit), where the slow transistors meet the lowest supply and the
+highest temperature, and mu at capacitors_slow (1.069), where the fast transistors give the most
+gain and the slow capacitors pull the input match's resonance toward 45 GHz. No crossing needed
+its own row in the project's configuration.
+
+capacitors_typical and capacitors_slow were added after a review of the design found mu of
+-0.23 and -1.37 there near 45 GHz, where the pre-driver's input showed a negative resistance
+(design review, case 20). The pre-driver's base feed was lowered from 270 to 135 ohm, and these
+figures are with it.
 
 An earlier run of the same benches, on an intermediate version of the circuits with a six-unit
 driver and the first interstage matches, found S11 of -7.04 dB and a stability sweep that could
@@ -91,14 +100,14 @@ runs use the schematic core, since the drawn core's extraction knows nothing of 
 
 | Row | cap_cmim | cap_rfcmim | Difference |
 |---|---|---|---|
-| s21_center (dB) | 24.75 | 24.35 | -0.40 |
-| s21_band (dB) | 23.88 | 23.11 | -0.77 |
-| s11_band (dB) | -15.14 | -14.99 | +0.15 |
-| s22_band (dB) | -11.24 | -12.77 | -1.54 |
-| gain_tran (dB) | 24.71 | 24.31 | -0.40 |
+| s21_center (dB) | 24.37 | 23.98 | -0.39 |
+| s21_band (dB) | 23.47 | 22.72 | -0.75 |
+| s11_band (dB) | -16.33 | -16.27 | +0.06 |
+| s22_band (dB) | -10.88 | -12.86 | -1.98 |
+| gain_tran (dB) | 24.33 | 23.94 | -0.39 |
 
-These figures come from one `make rfcmim` on the circuits of commit 24080b5. The plate and feed
-inductance of the RF model costs 0.4 dB at 61.5 GHz and 0.8 dB at the band's worst edge, and
+These figures come from one `make rfcmim` on the circuits of commit 68a5307. The plate and feed
+inductance of the RF model costs 0.4 dB at 61.5 GHz and 0.75 dB at the band's worst edge, and
 every row stays met. mu from the sparams bench's two-port fell from 1.230 to 1.076 in the
 parallel-loss form, still over 1.05.
 

@@ -12,7 +12,8 @@ of the specification is the power at P1dB.
 ## Fix
 The output stage was swept to its own P1dB at each load (table in `op1db-short.md`), and the
 load was moved to 4.5 ohm at the array, where the peak at the stage's P1dB is 1.54 V at 1.32 V.
-The load pull script itself still uses a fixed drive and is to be changed to find P1dB at each
-grid point.
+The load pull now drives every grid point by a staircase to its own P1dB, at slow_hot for
+power and at fast_cold and 1.32 V for the peak (`make loadpull`, README section Output network
+and load pull).
 
 The figures come from `make loadpull` and the compress bench at typ, on the schematic netlists.
