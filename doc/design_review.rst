@@ -152,7 +152,7 @@ pre-driver) unless another run is named.
      - The output collector is fed from vcc through 11 ohm of rppd, 200 um wide, whose drop
        grows with the rectified current, and the load pull sets the feed with the load. The
        output reference is Nx = 2 at 1:16 and R_B is 50 ohm.
-     - op1db at every corner (4.27 dBm at slow_hot), vc_peak (1.52 V at fast_cold); the compress
+     - op1db at every corner (4.30 dBm at slow_hot), vc_peak (1.52 V at fast_cold); the compress
        bench's bias_sag_mv (3.7 mV at most); ``make loadpull``
    * - 15
      - The driver's rail feed measured 10.3 to 13.2 ohm, which squeezed its trough at slow_hot,

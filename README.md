@@ -23,24 +23,24 @@ hand-written SPICE run in ngspice 45.
 ## Results
 
 Every figure below comes from one `signoff run signoff/ricker_tx.toml` of the circuits as of
-commit 24080b5, whose verdict was SIGNOFF OPEN. pa_core was simulated from its extracted layout
+commit 91838f9, whose verdict was SIGNOFF OPEN. pa_core was simulated from its extracted layout
 (capacitance only) and every other block from its schematic. signoff labels such rows "schematic"
 in its table, because not every block is extracted. The table was written by
 `python -m ricker_tx.results_table` from that run's `build/signoff/ricker_tx/spec/values.csv`.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | typ, 8 samples |
 |---|---|---|---|---|---|---|
-| s21_center | at least 13 dB | 23.2 | 16.5 | 21.7 | 29 |  |
-| s21_band | at least 10 dB | 22.6 | 15.3 | 20.9 | 28.4 |  |
-| s11_band | at most -8 dB | -13.8 | -20.1 | -14.6 | -10.8 |  |
-| s22_band | at most -5 dB | -11.6 | -11.8 | -13.7 | -10.7 |  |
-| mu | at least 1.05 | 1.2 | 1.15 | 1.18 | 1.12 |  |
+| s21_center | at least 13 dB | 22.8 | 16 | 21.3 | 28.6 |  |
+| s21_band | at least 10 dB | 22.2 | 14.8 | 20.5 | 28.1 |  |
+| s11_band | at most -8 dB | -14.7 | -21.9 | -15.6 | -11.3 |  |
+| s22_band | at most -5 dB | -11.3 | -11.7 | -13.6 | -10.5 |  |
+| mu | at least 1.05 | 1.2 | 1.15 | 1.18 | 1.14 |  |
 | nyquist | at most 0 | 0 | 0 | 0 | 0 |  |
-| op1db | at least 2 dBm | 7.32 | 4.27 | 5.13 | 9.9 |  |
-| vc_peak | at most 1.6 V | 1.48 | 1.44 | 1.46 | 1.52 |  |
+| op1db | at least 2 dBm | 7.32 | 4.3 | 5.15 | 9.88 |  |
+| vc_peak | at most 1.6 V | 1.48 | 1.45 | 1.46 | 1.52 |  |
 | pdc_quiescent | at most 50 mW | 48.1 |  |  |  |  |
 | pae (stretch) | at least 6 % | 8.7 |  |  |  |  |
-| gain_tran | at least 13 dB | 23.1 | 16.4 | 21.7 | 28.9 |  |
+| gain_tran | at least 13 dB | 22.8 | 16 | 21.3 | 28.6 |  |
 | op1db_mismatch | at least 2 dBm |  |  |  |  | 7.1 |
 | evm | at most -22 dB | not measured | not measured | not measured | not measured | not measured |
 | model_p1db | at most 1 dB | not measured | not measured | not measured | not measured | not measured |
@@ -57,21 +57,21 @@ crest stays under the 1.6 V that every collector is held to.
 
 | Figure at P1dB | typ | typ at 1.32 V | slow_hot | slow_hot at 1.32 V | slow_cold | slow_cold at 1.32 V | fast_cold |
 |---|---|---|---|---|---|---|---|
-| driver collector crest (V) | 1.31 | 1.44 | 1.13 | 1.38 | 1.13 | 1.38 | 1.53 |
-| driver collector trough (V) | 0.94 | 1.04 | 0.852 | 1.07 | 0.892 | 1.12 | 0.987 |
+| driver collector crest (V) | 1.31 | 1.44 | 1.13 | 1.38 | 1.14 | 1.38 | 1.53 |
+| driver collector trough (V) | 0.94 | 1.04 | 0.851 | 1.07 | 0.891 | 1.12 | 0.988 |
 | output network loss, array to port (dB) | 1.33 | 1.33 | 1.51 | 1.52 | 1.47 | 1.47 | 1.17 |
-| array fundamental current (mA) | 39.3 | 42.5 | 28.3 | 33.2 | 31.3 | 35.4 | 50.7 |
-| array DC current (mA) | 25.7 | 27.4 | 19.7 | 21.7 | 20.5 | 22.6 | 34.3 |
-| array base bias sag (mV) | 1.97 | 2.28 | 2.71 | 3.66 | 1.3 | 1.6 | 1.15 |
+| array fundamental current (mA) | 39.3 | 42.5 | 28.4 | 33.4 | 31.4 | 35.5 | 50.6 |
+| array DC current (mA) | 25.7 | 27.4 | 19.7 | 21.8 | 20.6 | 22.6 | 34.2 |
+| array base bias sag (mV) | 1.97 | 2.28 | 2.74 | 3.7 | 1.3 | 1.61 | 1.09 |
 
-The output network loses 1.51 dB at slow_hot, 0.01 dB over the 1.5 dB that the architecture
-budgets for it. Every other corner is within it. `doc/compression-budget.md` splits the 1 dB of
+The output network loses 1.52 dB at slow_hot and 1.32 V, 0.02 dB over the 1.5 dB that the
+architecture budgets for it, which `signoff/pending` lists. Every other corner is within it. `doc/compression-budget.md` splits the 1 dB of
 compression between the stages at slow_hot and fast_cold.
 
 The drawn core has its own configuration, `signoff/pa_core.toml`, whose run in the same session
 came back SIGNOFF PASS. DRC found no error, LVS matched, and the layout fault was caught by lvs. Its
-one row, gain_extracted, is the function bench's gain with the extracted core: 23.1 dB at typ,
-16.4 dB at slow_hot, 21.7 dB at slow_cold and 28.9 dB at fast_cold, against at least 13 dB.
+one row, gain_extracted, is the function bench's gain with the extracted core: 22.8 dB at typ,
+16.0 dB at slow_hot, 21.3 dB at slow_cold and 28.6 dB at fast_cold, against at least 13 dB.
 
 ## Output network and load pull
 
@@ -174,16 +174,16 @@ its picture. `make loadpull`, `make crossings` and `make rfcmim` run outside CI.
 | stability | command | S-parameters and six interstage probes, each inductor loss form, `ricker_tx.stability_bench` | 3.1 s | 60 s |
 | function | deck and post | 2 ns transient at -35 dBm, gain by FFT, `ricker_tx.function` | 5.4 s | 60 s |
 | quiescent | deck | 20 ns transient with no drive | 3.1 s | 30 s |
-| compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 312 to 429 s | 180 s |
+| compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 342 to 492 s | 180 s |
 | loadpull | command, `make loadpull` only | 19 loads, three feeds, two corners, each to its own P1dB, `ricker_tx.loadpull` | 3425 s | none |
 
 The first four times are the user and system CPU of `signoff sim ... --corner typ --samples 0`
 on one thread, with the extracted core. The compress and load pull times are the ngspice CPU that
-their scripts print, over the sixteen compress runs of the results' `signoff run` (312 s for a
-mismatch sample at typ, 429 s at slow_hot). A compress run is over its budget by 73 to 138%. It
+their scripts print, over the sixteen compress runs of the results' `signoff run` (342 s for a
+mismatch sample at typ, 492 s at slow_hot). A compress run is over its budget by 90 to 173%. It
 holds two reference levels and about eight grid levels for 11 ns each, and the two levels around
-P1dB for 26 ns, at a step of T/64. The whole `signoff run signoff/ricker_tx.toml` took 916 s of
-wall time on 8 cores, most of it the sixteen compress runs (four corners, three more at 1.32 V,
+P1dB for 26 ns, at a step of T/64. The whole `signoff run signoff/ricker_tx.toml` took 866 s of
+wall time for its rows on 8 cores, most of it the sixteen compress runs (four corners, three more at 1.32 V,
 eight mismatch samples, and fast_cold once more at 1.32 V, which is its own supply).
 
 Every bench feeds vcc through 0.5 nH and 0.2 ohm, sinks IREF through a 100 uA source with

@@ -41,8 +41,10 @@ The final design has the load pull's network and a 16 mA driver.
 
 ## Runs
 
-The stage shares come from copies of the compress bench's final decks from the results'
-`signoff run` (attempt 5 from the run before it), with the stage nodes saved as well, run again
+The stage shares come from copies of the compress bench's final decks from the whole
+`signoff run`s of attempt 5 and of commit 24080b5, the final design before the pre-driver's base
+feed moved to 135 ohm (which gave 4.30 dBm at slow_hot in the README's run), with the stage
+nodes saved as well, run again
 in ngspice and read by a scratch script with `ricker_tx.fft`. The P1dB, currents, sag and loss
 come from the compress bench itself. All are on the extracted core with the schematic
 pre-driver.

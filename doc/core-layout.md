@@ -10,10 +10,10 @@ count, plate size). After each run it prints the wiring table below, so the figu
 
 ![pa_core](pa_core_layout.png)
 
-The core of commit 24080b5 is 198.2 um by 72.2 um, with signoff's `pa_core.area_um2` = 14298 and
+The core of commit 91838f9 (unchanged since 24080b5) is 198.2 um by 72.2 um, with signoff's `pa_core.area_um2` = 14298 and
 `pa_core.wiring_fF` = 308.4 fF. In the `signoff run signoff/pa_core.toml` that the README names, DRC found
 no error, LVS matched, the layout fault was caught, and the function bench's gain on the extracted core was
-23.1 dB at typ, 16.4 dB at slow_hot, 21.7 dB at slow_cold and 28.9 dB at fast_cold.
+22.8 dB at typ, 16.0 dB at slow_hot, 21.3 dB at slow_cold and 28.6 dB at fast_cold.
 
 ## Floorplan
 
@@ -105,7 +105,7 @@ Metal4, 7.4 um wide and 4.3 um long from the emitter to the ballast's upper end.
 
 ## Capacitance that the extraction adds
 
-These are from the extraction by signoff (Magic, capacitance only) of the core of commit 24080b5: drv_c
+These are from the extraction by signoff (Magic, capacitance only) of that core: drv_c
 36.2 fF (35.1 fF of it to ground, mostly the collector pillars, the trunk, and the driver's grounded emitter
 stacks beside them), drv_b 34.7 fF, out_b 51.3 fF (28.3 fF to ground, the rest to the emitters, through the
 base buses under the emitter straps), out_c 45.3 fF (20.3 fF to ground, most of the rest to the emitters,

@@ -11,8 +11,8 @@ HBT model stalled ngspice's step control. The search only places the bracket, an
 above about 2 dB past P1dB is ever used.
 
 ## Fix
-The search stops at -9 dBm, 2 dB past the input P1dB of slow_hot, the corner that compresses
-last. A corner that has not compressed by 1 dB there fails the run with its own message, so a
+The search stops at -9 dBm, 1.7 dB past the input P1dB of slow_hot and 1.2 dB past that of
+slow_hot at 1.32 V, the corner that compresses last. A corner that has not compressed by 1 dB there fails the run with its own message, so a
 lower-gain design could not pass unnoticed. A first fix, which ran the search once more with a
 lower top when ngspice failed, was dropped. signoff voids any run whose output reports an
 ngspice error, and that run had one.
