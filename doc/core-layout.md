@@ -119,6 +119,14 @@ which are bypassed), ib_drv 18.2 fF and ib_out 11.8 fF. Earlier cuts of the layo
 
 The interstage and input matches were tuned with the extracted core in place.
 
+## Fitting the eight-unit driver
+
+With eight driver units the core first came out 207.1 um wide, over the 200 um that the
+floorplan allows. The gaps between the driver's units and between blocks went from 2 and 3 um to
+1 and 2 um, and the output reference's bypass from 30 to 26 um square (1.35 to 1 pF, still
+2.5 ohm at 61.5 GHz against its 50 ohm R_B). DRC and LVS passed again, and the core is
+198.2 um wide.
+
 ## The layout fault
 
 `tests/faults/core_half_b_emitter_open.patch` leaves half B's emitter straps unconnected: the Via2 array
