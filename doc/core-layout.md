@@ -64,11 +64,11 @@ loop inductance is lower. Read these figures as upper estimates, within about 30
 | out_b | feed over the bar to its centre | M4 | 6.3 | 2.0 | 2.8 |
 | out_b | bar, centre to each row's bus (2) | M3 | 5.5 | 2.0 | 2.3 each |
 | out_b | base bus, channel to outer unit (4) | M1+M2 | 31.6 | 1.0 | 23.8 each |
-| drv_b | strap, port to the bar | M3 | 3.5 | 1.2 | 1.4 |
+| drv_b | strap, port to the bar | M3 | 2.5 | 1.2 | 0.9 |
 | drv_b | bar, centre to each row's bus (2) | M3 | 5.5 | 1.2 | 2.7 each |
-| drv_b | base bus, bar to outer unit (2) | M1+M2 | 51.1 | 1.0 | 43.3 each |
+| drv_b | base bus, bar to outer unit (2) | M1+M2 | 48.1 | 1.0 | 40.2 each |
 | drv_c | tap leg, trunk to port | TM2 | 8.9 | 3.0 | 3.1 |
-| drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 21.4 | 4.8 | 7.9 each |
+| drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 19.9 | 4.8 | 7.1 each |
 | gnd | array's lower bar, tie to outer unit (2) | M5 | 31.6 | 3.6 | 20.6 each |
 | gnd | array's end bars, lower to upper bar (2) | M5 | 52.2 | 4.2 | 37.9 each |
 | gnd | driver emitter stack to its bar | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 |
@@ -82,11 +82,12 @@ current that it carries, and with parallel branches divided. This gives the valu
 |---|---|
 | xwire_out_c (collector tap) | 16 pH (leg 13.4, trunk 2.5) |
 | xwire_out_b (array base feed) | 20 pH (feed 16.5, bar 1.1, buses 2.5) |
-| xwire_drv_b (driver base) | 9 pH (strap 1.4, bar 1.3, buses 6.6) |
-| xwire_drv_c (driver collector) | 5 pH (leg 3.1, trunk 1.8) |
+| xwire_drv_b (driver base) | 9 pH; the final drawing gives 8.3 pH (strap 0.9, bar 1.3, buses 6.1) |
+| xwire_drv_c (driver collector) | 5 pH; the final drawing gives 4.8 pH (leg 3.1, trunk 1.7) |
 | ground, not carried | about 3 pH with all three ties strapped (bars 2, ties 1); the upper row sees 34 pH more if only the lower bar is tied |
 
-The array's base feed is the long one. The bypass capacitors on the rows' outer sides put the bottom edge
+The driver's two values were taken before the gaps between its units were narrowed, and stay
+within the estimate's 30%. The array's base feed is the long one. The bypass capacitors on the rows' outer sides put the bottom edge
 22 um from the lower base bus. Its 20 pH adds to xlseries in pa_match_23, which tunes out the array's base
 capacitance, and the match was tuned with it in place.
 
