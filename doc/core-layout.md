@@ -118,6 +118,10 @@ which are bypassed), ib_drv 18.2 fF and ib_out 11.8 fF. Earlier cuts of the layo
   the collector, and the collector's upper metals rise 0.8 um clear of the emitter's Metal2.
 - Narrowing the Metal2 to Metal5 pillars to 2 um, and the base bus to 1 um, cut a few fF more.
 
+These earlier figures come from `signoff sim signoff/pa_core.toml function --corner typ` on the
+extracted core of each cut, with the named capacitance removed from a copy of the extracted
+netlist.
+
 The interstage and input matches were tuned with the extracted core in place.
 
 ## Fitting the eight-unit driver
