@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
 .PHONY: venv test layout layout-png signoff check sparams stability function quiescent compress \
-        loadpull crossings rfcmim clean
+        model twotone datasheet loadpull crossings rfcmim clean
 
 venv: $(VENV)/.installed
 
@@ -41,8 +41,25 @@ signoff: venv layout
 check: test signoff
 
 # ONE BENCH AT THE TYPICAL CORNER
-sparams stability function quiescent compress: venv
+stability function quiescent compress: venv layout
 	signoff sim signoff/ricker_tx.toml $@ --corner typ
+
+model: venv layout
+	signoff sim signoff/ricker_tx.toml model --corner typ --samples 0 --out build/signoff/ricker_tx.sim.model
+
+sparams: venv layout
+	signoff sim signoff/ricker_tx.toml sparams --corner typ --out build/signoff/ricker_tx.sim.sparams
+	cp build/signoff/ricker_tx.sim.sparams/spec/sparams/typ/ricker_tx_typ.s2p build/ricker_tx_typ.s2p
+
+# TWO TONES
+# Outside CI. The model bench's sweeps and fit at typ, then two tones through the transistors.
+twotone: venv layout
+	signoff sim benches/twotone.toml twotone --corner typ --samples 0 --out build/signoff/ricker_tx_twotone
+
+# DATASHEET
+# From the last whole run of signoff/ricker_tx.toml, which make signoff leaves in build/.
+datasheet: venv
+	$(PYTHON) -m ricker_tx.datasheet build/signoff/ricker_tx $(if $(COMMIT),--commit $(COMMIT))
 
 # LOAD PULL
 # Outside CI. The grid at each corner, the confirmation of the interpolated choice, then

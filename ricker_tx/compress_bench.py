@@ -68,11 +68,12 @@ class Sweep:
 
 # DECK
 
-def deck(header, netlist, circuits, levels_pwl, stop, tmax, raw_name, saved):
-    lines = ["* compress: staircase drive sweep at 61.5 GHz",
+def deck(header, netlist, circuits, levels_pwl, stop, tmax, raw_name, saved, harness=HARNESS,
+         title="compress: staircase drive sweep at 61.5 GHz"):
+    lines = [f"* {title}",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in circuits]
-    lines += ["", HARNESS.rstrip(), "", "* RF DRIVE"]
+    lines += ["", harness.rstrip(), "", "* RF DRIVE"]
     lines.append("venv env 0 pwl(")
     lines += [f"+ {time:.6e} {value:.6e}" for time, value in levels_pwl]
     lines.append("+ )")

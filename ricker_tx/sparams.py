@@ -1,6 +1,7 @@
 """Two-port S-parameters of the amplifier from two AC runs."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,7 @@ CENTER = 61.5e9
 BAND = (58e9, 65e9)
 WIDE = (1e9, 130e9)
 GRID_TOLERANCE = 1e3  # Hz, ngspice accumulates the lin sweep step in floating point
+CORNER_NAME = re.compile(r"^[A-Za-z0-9_.+-]+$")
 
 
 class SParameterError(Exception):
@@ -102,21 +104,66 @@ def figures(network):
     }
 
 
+# TOUCHSTONE
+
+def touchstone_name(corner):
+    if not corner or not CORNER_NAME.match(corner):
+        raise SParameterError(f"corner name '{corner}' cannot name a Touchstone file")
+    return f"ricker_tx_{corner}.s2p"
+
+
+def write_touchstone(network, directory, corner):
+    """Write the two-port as ricker_tx_<corner>.s2p in the folder and return its path."""
+    path = Path(directory) / touchstone_name(corner)
+    network = network.copy()
+    network.name = path.stem
+    network.comments = f"ricker_tx two-port at corner {corner}, 50 ohm ports, from sp1.raw and sp2.raw"
+    text = network.write_touchstone(return_string=True)
+
+    # Written beside and renamed, so that a failed write never leaves a short file
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return path
+
+
 # COMMAND
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    directory = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("sparams: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+    if len(argv) > 2:
+        print("sparams: give at most the run folder and the corner", file=sys.stderr)
         return 2
+    if argv:
+        directory = argv[0]
+        corner = argv[1] if len(argv) > 1 else None
+    else:
+        directory = os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            print("sparams: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            print("sparams: SIGNOFF_CORNER is not set, so the Touchstone file cannot be named",
+                  file=sys.stderr)
+            return 2
     try:
-        results = figures(load(directory))
+        network = load(directory)
+        results = figures(network)
+        if corner is not None:
+            path = write_touchstone(network, directory, corner)
     except SParameterError as error:
         print(f"sparams: {error}", file=sys.stderr)
         return 1
+    except OSError as error:
+        print(f"sparams: cannot write the Touchstone file: {error}", file=sys.stderr)
+        return 1
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
+    if corner is None:
+        print("sparams: no corner given, so no Touchstone file was written", file=sys.stderr)
+    else:
+        print(f"sparams: wrote {path}", file=sys.stderr)
     return 0
 
 

@@ -203,3 +203,52 @@ def test_runs_on_different_grids_fail(tmp_path):
 def test_no_folder_given_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sparams.main([]) != 0
+
+
+# TOUCHSTONE
+
+def test_touchstone_reads_back_the_same_network(tmp_path, capsys):
+    y = lopsided()
+    write_runs(tmp_path, two_runs(y))
+    assert sparams.main([str(tmp_path), "slow_hot"]) == 0
+    printed = capsys.readouterr().out
+    path = tmp_path / "ricker_tx_slow_hot.s2p"
+    network = skrf.Network(str(path))
+    assert np.allclose(network.f, FREQUENCY, rtol=0, atol=1e-3)
+    assert np.allclose(network.s, skrf.network.y2s(y, z0=Z0), rtol=0, atol=1e-12)
+    assert np.all(network.z0 == Z0)
+    assert printed.splitlines()[0].startswith("s21_center_db = ")
+    assert not list(tmp_path.glob("*.partial"))
+
+
+def test_post_step_takes_the_corner_from_the_environment(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, two_runs(pi_pad(6.0)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast_cold")
+    assert sparams.main([]) == 0
+    network = skrf.Network(str(tmp_path / "ricker_tx_fast_cold.s2p"))
+    assert np.allclose(20 * np.log10(abs(network.s[:, 1, 0])), -6.0, atol=1e-9)
+
+
+def test_post_step_without_a_corner_fails(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, two_runs(pi_pad(6.0)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert sparams.main([]) != 0
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.s2p"))
+
+
+def test_folder_alone_prints_the_figures_and_writes_no_file(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, two_runs(pi_pad(6.0)))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ")
+    values = figures_from_main(tmp_path, capsys)
+    assert values["s21_center_db"] == pytest.approx(-6.0, abs=1e-3)
+    assert not list(tmp_path.glob("*.s2p"))
+
+
+@pytest.mark.parametrize("corner", ["", "../typ", "typ corner"])
+def test_bad_corner_name_fails(tmp_path, corner):
+    write_runs(tmp_path, two_runs(pi_pad(6.0)))
+    assert sparams.main([str(tmp_path), corner]) != 0
+    assert not list(tmp_path.glob("*.s2p"))
