@@ -244,6 +244,79 @@ AC runs of the whole amplifier, whose nominal figures matched the project's own 
      - Comment corrected to 55 mV at 16.5 mA.
      - none needed
 
+Review of the behavioural model
+-------------------------------
+
+The model departs from the plan's Model section (``doc/behavioural-model.md``), so its first cut
+had its own review, by a reviewer who had no part in it and was given the specification, the
+plan, the code and the transistor sweeps of a first model bench run at the four corners. It
+worked cases with short scripts on those sweeps and ran no simulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The fit's misses were no longer judged. A sweep with every other level raised 2.3 dB
+       passed all three model rows (EVM -32.0 dB, P1dB error 0.20 dB) with a worst miss of
+       2.23 dB.
+     - serious
+     - A fit that misses any fitted level by more than 0.5 dB or 3 degrees stops the bench.
+     - ``tests/test_model.py``
+   * - 24
+     - The 3 ns holds leave the thermal state behind, and the settledness guard cannot see it. A
+       level with 0.9 dB of thermal error left passed the guard. At fast_cold the sweep read up
+       to 0.05 dB low at the levels around P1dB, against the compress bench.
+     - moderate
+     - The holds stay at 3 ns for CPU, and the bias is stated with the model's figures.
+     - ``doc/behavioural-model.md``
+   * - 25
+     - model_p1db compares the model with its own 3 ns sweep, not with the compress bench's output
+       P1dB. At fast_cold the error was 0.50 dB against the sweep and 0.68 dB against compress.
+     - moderate
+     - Both comparisons are recorded for every corner of the results' run.
+     - README results, ``doc/behavioural-model.md``
+   * - 26
+     - g0 came from the line through the three supplies. At slow_cold the gain is curved in vdd,
+       which put g0 0.05 dB low and turned the low-drive k3 from -35 to +8 per V².
+     - moderate
+     - g0 is the nominal sweep's own gain, and only g1 comes from the line.
+     - ``tests/test_model.py``
+   * - 27
+     - Outside the fitted range the model was unphysical (24.7 dBm out at 0 dBm in at typ, a
+       fold at -13.8 dBm in at fast_cold), and nothing stopped its use.
+     - moderate
+     - The model refuses inputs above the nominal sweep's highest fitted level, and the curves
+       are drawn only up to it.
+     - ``tests/test_model.py``
+   * - 28
+     - No test pinned the power units. A peak-against-RMS slip moved EVM by 7 to 8 dB and OIP3 by
+       3 dB and passed every test.
+     - moderate
+     - Tests of 1 V at 10 dBm and of a known absolute P1dB.
+     - ``tests/test_model.py``
+   * - 29
+     - The joint fit sets k3 from the knee, so the model's OIP3 reads 0.5 to 1.4 dB over an
+       estimate from the sweep's own low levels (fast_cold 19.5 against 18.1 to 18.3 dBm).
+     - minor
+     - The gap is stated beside the figure. ``make twotone`` measures it at typ.
+     - ``make twotone``
+   * - 30
+     - A start at p = 5 converged to a worse minimum at the slow corners and still reported success.
+     - minor
+     - The fit starts from p = 1, 2 and 5 and keeps the lowest cost.
+     - model bench
+   * - 31
+     - The bench took the first sweep as the nominal one, so another order judged the wrong sweep.
+     - minor
+     - The nominal sweep is found by its supply.
+     - ``tests/test_model.py``
+
 Changes since the review
 ------------------------
 

@@ -16,6 +16,8 @@ SUPPLY_FACTORS = (1.0, 0.95, 1.05)
 # Below -35 dBm only the two flat reference levels are needed. The top stays at the compress
 # search's -9 dBm, which every corner reaches without stalling ngspice.
 LEVELS_DBM = compress.grid_levels(-9.0)
+# The sweeps at vdd ± 5% set only the supply slopes, which need no levels far under P1dB.
+SUPPLY_LEVELS_DBM = compress.grid_levels(-9.0, start_dbm=-25.0)
 HOLD = 3e-9
 SAVED = ["v(rfout)", "v(src)"]
 BACKOFF_DB = 6.0
@@ -40,7 +42,8 @@ def measure(plot, levels):
 def transistor_sweep(folder, header, netlist, circuits, vdd, factor, tmax):
     name = f"sweep_{factor:.2f}".replace(".", "p")
     harness = compress_bench.HARNESS.replace("{vdd}", f"{{vdd*{factor:g}}}")
-    corners, levels = compress.staircase([(pin, HOLD) for pin in LEVELS_DBM])
+    plan = LEVELS_DBM if factor == 1.0 else SUPPLY_LEVELS_DBM
+    corners, levels = compress.staircase([(pin, HOLD) for pin in plan])
     stop = levels[-1].end
     text = compress_bench.deck(header, netlist, circuits, corners, stop, tmax, f"{name}.raw", SAVED,
                                harness=harness, title=f"model: staircase drive sweep at {factor:g} vdd")
@@ -93,6 +96,10 @@ def transistor_sweeps(folder, header, netlist, circuits, vdd, divisor):
         write_sweep(folder / f"sweep_{factor:.2f}.csv", sweep)
         sweeps.append(sweep)
         cpu += seconds
+        # A nominal sweep without its flat reference or its 1 dB point stops the bench here.
+        if factor == 1.0:
+            pin = model.power_dbm(sweep.amplitude_in)
+            compress.compression_point(pin, model.power_dbm(sweep.amplitude_out))
     return sweeps, cpu
 
 
@@ -114,7 +121,8 @@ def judge(sweeps, vdd):
     pin = model.power_dbm(nominal.amplitude_in)
     pout = model.power_dbm(nominal.amplitude_out)
     for sweep in sweeps:
-        compress.small_signal_gain(pin, model.power_dbm(sweep.amplitude_out) - pin)
+        levels = model.power_dbm(sweep.amplitude_in)
+        compress.small_signal_gain(levels, model.power_dbm(sweep.amplitude_out) - levels)
     pin_p1db, op1db, gain_ss, _ = compress.compression_point(pin, pout)
 
     # MODEL

@@ -151,8 +151,11 @@ open items:
 `.ci/run` installs the system packages and calls `make check`.
 
 While designing, one bench runs at the typical corner with `make sparams` (or `stability`,
-`function`, `quiescent`, `compress`). `make layout` draws the core and `make layout-png` redraws
-its picture. `make loadpull`, `make crossings` and `make rfcmim` run outside CI.
+`function`, `quiescent`, `compress`, `model`). `make sparams` also leaves the typical two-port as
+`build/ricker_tx_typ.s2p`. `make layout` draws the core and `make layout-png` redraws its
+picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run outside CI.
+`make datasheet` writes `doc/datasheet.md` and its plots from the last whole run in
+`build/signoff/ricker_tx`.
 
 ## Layout of the repository
 
@@ -161,7 +164,7 @@ its picture. `make loadpull`, `make crossings` and `make rfcmim` run outside CI.
 | `circuits/` | one subcircuit a file |
 | `layout/` | the core's klayout.db script |
 | `benches/` | ngspice decks and the configurations of the runs outside CI |
-| `ricker_tx/` | raw reader, FFT, S-parameters, stability, compression, bias, load pull and table code |
+| `ricker_tx/` | raw reader, FFT, S-parameters, stability, compression, bias, load pull, behavioural model, 16-QAM and two-tone, datasheet and table code |
 | `signoff/` | the locked limits copies, the two configurations and the pending list |
 | `tests/` | pytest checks, `cases/` and `faults/` |
 | `doc/` | design review table, design notes, failure notes, plots |

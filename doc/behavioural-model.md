@@ -1,0 +1,104 @@
+# Behavioural model
+
+The model in `ricker_tx/model.py` is a memoryless complex gain of the input amplitude. Amplitudes
+are peak volts across 50 ohm: A at the input is the source's incident wave and A_out the voltage
+at the load, so 1 V is 10 dBm.
+
+| Part | Equation |
+|---|---|
+| AM-AM | A_out = g·A·(1 + k3·A²) / (1 + (g·A/A_sat)^(2p))^(1/(2p)) |
+| AM-PM | φ(A) = α·A² / (1 + β·A²) |
+| supply | g = g0 + g1·(vdd − vdd0), A_sat = s0 + s1·(vdd − vdd0) |
+
+The model judges the evm row and the oip3 stretch row, and the model_p1db row holds it to the
+transistors' output P1dB. `make model` runs its bench at typ.
+
+## How the parameters are taken
+
+The model bench (`ricker_tx/model_bench.py`, the `model` command bench) sweeps the whole amplifier
+with the extracted core and every other block from its schematic, at each corner's vdd and at
+vdd ± 5%. It runs its own sweeps and shares nothing with the compress bench.
+
+- The nominal sweep holds the reference levels at -55 and -45 dBm and a 2 dB grid from -35 to
+  -9 dBm. The sweeps at vdd ± 5% hold the reference levels and the grid from -25 dBm, since they
+  only set the supply slopes.
+- Each level is held 3 ns after a 100 ps ramp. The fundamental of v(rfout) over the last 16
+  periods must agree with the 16 before within 0.05 dB, and the two reference levels within
+  0.02 dB, as in the compress bench. The phase is the output's fundamental against the source's.
+- The nominal sweep must reach its 1 dB point, or the bench stops before the other two sweeps.
+- g0 comes from the nominal sweep's reference levels and g1 from the line through all three.
+- k3 starts from the nominal levels 10 dB or more under the input P1dB. k3, s0, s1 and p are then
+  fitted together, in dB, to every level up to 4 dB past each sweep's own input P1dB, from three
+  starting values of p, keeping the lowest cost.
+- A penalty keeps the fitted output rising up to 1 dB above the highest fitted level, because a
+  negative k3 folds the curve over further up. The model refuses any input above the highest
+  fitted level of the nominal sweep.
+- α and β are fitted to the nominal sweep's phase over the same levels.
+- The bench fails on a fit that does not converge, a fit that misses any fitted level by more than
+  0.5 dB or 3 degrees, a sweep without its 1 dB point, and a level that does not settle.
+
+EVM uses 4096 16-QAM symbols from a fixed seed at 2 GBd, root-raised-cosine shaping with roll-off
+0.25 at 8 samples a symbol, an average output 6 dB under the transistors' P1dB from the nominal
+sweep, a matched filter and the best complex gain removed (`ricker_tx/modulation.py`). The record
+is treated as periodic, so an ideal amplifier gives no intersymbol interference. OIP3 comes from
+two tones 250 MHz apart through the model, each 20 dB under the input P1dB, with the worse side's
+third-order product.
+
+## Departures from the plan
+
+- **k3 is fitted jointly.** With k3 held at its low-drive value, the fast_cold P1dB came out 1.5 dB
+  from the transistors', which fails the model_p1db row. A joint fit keeps k3 the only term of
+  order A², but Rapp's own term with p near 1 now carries part of the low-drive curvature too, so
+  OIP3 is a little optimistic (see the two-tone run below).
+- **Only levels up to 4 dB past P1dB are fitted.** The fast_cold sweep runs 9 dB past its P1dB into
+  a saturation that Rapp's form with a cubic term cannot follow (the fit missed by 6.3 dB there).
+  The 16-QAM peaks stay under the input P1dB at every corner, well inside the fitted range.
+- **Levels are held 3 ns, not 2τ.** With 2τ holds the bench would take about 3.4 times the CPU.
+  The short holds leave the HBT's thermal state (τ = 5.2 ns) a little behind. The settledness
+  guard cannot see this, because a thermal error E left at the last window moves only about
+  0.05·E between two windows 0.26 ns apart. Against the compress bench in the same run, the
+  nominal sweep reads under 0.01 dB low below P1dB - 2 dB and up to 0.05 dB low at the levels
+  around P1dB, so its output P1dB at fast_cold is 0.18 dB under the compress bench's.
+
+## Two tones through the transistors
+
+`make twotone` repeats the model bench's sweeps and fit at typ, then drives the whole amplifier
+with the same two tones as the model, 250 MHz apart, each 20 dB under the input P1dB, for 26.5 ns.
+The tones and the third-order products are read over the last 8 ns and must agree with the 8 ns
+before within 0.05 and 0.5 dB.
+
+## The planted model fault
+
+The model fault must move a figure of the model. We tried the slips below on clean copies, each
+with the model bench at the corners named, before choosing one. The figures are from those scratch
+runs of the first cut of the bench. The first five ran before the fit's 0.5 dB gate was restored,
+and some before g0 was taken from the nominal sweep, which moved the figures by under 0.1 dB.
+
+| Slip | Corners | evm (dB) | model_p1db (dB) | What happened |
+|---|---|---|---|---|
+| pa_bias output mirror with two units, not eight (output idles near 4 mA) | all four | none | none | no 1 dB point up to -9 dBm at typ, slow_hot and slow_cold, the gain expanding instead; the fit missed fast_cold by 1.6 dB |
+| the same with four units | typ, fast_cold | -41.4, -48.5 | 0.19, 0.04 | a flatter gain and 1.9 dB more output P1dB |
+| the same with three units | typ, fast_cold | none, -39.8 | none, 0.40 | typ falls 0.97 dB by -9 dBm, short of its 1 dB point |
+| pa_bias supply filter resistor ten times long (39 ohm) | typ, slow_cold | -38.4, -37.6 | 0.06, 0.07 | the mirror loses headroom at low supply, which the model follows |
+| the same five times long (19.5 ohm) | typ, slow_cold | -38.4, -38.1 | 0.07, 0.00 | as above, smaller |
+| pa_match_23 feed with width and length swapped (about 24 ohm) | all four | -38.4 to -37.7 | 0.03 to 0.47 | the driver loses headroom, output P1dB falls 1.3 dB at slow_hot |
+| pa_bias pre-driver mirror with one unit, not ten | typ, fast_cold | none | none | the pre-driver goes near class B and the gain only expands up to -9 dBm |
+| pa_bias driver mirror with one unit, not ten | typ, fast_cold | none | none | as above, for the driver |
+| pa_match_out feed at half width (22 ohm) | typ, fast_cold | -38.8, -39.1 | 0.24, 0.41 | output P1dB falls 1.9 dB |
+| pa_match_out feed at a tenth of its width (110 ohm) | typ, fast_cold | none | none | the feed would drop 1.8 V at 16 mA, so the array idles saturated, and the two reference levels differ by 0.07 and 0.23 dB |
+| pa_match_12 feed ten times long (220 ohm) | typ | -38.3 | 0.02 | output P1dB falls 0.8 dB |
+| pa_match_23 feed ten times long (about 23 ohm) | typ | -38.3 | 0.07 | output P1dB falls 0.3 dB |
+| pa_match_out shunt arm at a tenth of its side | typ | -38.9 | 0.17 | gain falls 3.5 dB and P1dB 2.7 dB |
+| pa_match_out 2f0 trap capacitor at a tenth of its side | typ | -37.9 | 0.24 | little change |
+| pa_predriver R_B ten times long (1.35 kohm) | typ, fast_cold | -38.1, -37.6 | 0.17, 0.59 | little change |
+
+No slip pushed evm or model_p1db over its limit with a figure. The model is refitted to the faulty
+transistors at each corner, so a slip that changes the amplifier but leaves its curve within the
+model's form moves both sides together. EVM is taken 6 dB under the amplifier's own P1dB, where the
+gain has moved by at most about 1 dB, and every slip left the AM-PM under 6 degrees up to P1dB (or up to the top of the sweep where it had none), so
+EVM stayed near -38 dB. Only a curve that the form cannot follow (a near-class-B stage's gain
+expansion) or a broken reference stopped the bench.
+
+The fault adopted is the first slip, the plan's own example, in `tests/faults/bias_output_mirror_quarter.patch`.
+Its [[fault]] entry names the evm row, which it fails at every corner by stopping the model bench,
+not by moving a figure past the limit. `signoff/pending` keeps that open as `model_fault`.
