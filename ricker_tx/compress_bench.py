@@ -305,24 +305,28 @@ def run(circuits, divisor):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ricker_tx.compress_bench",
-                                     description="Output P1dB of the amplifier from staircase drive sweeps.")
+def command(module, description, run, errors, argv=None):
+    """Parse a bench's command line, run it and print its figures as name = value."""
+    parser = argparse.ArgumentParser(prog=f"python -m ricker_tx.{module}", description=description)
     parser.add_argument("--circuit", action="append", type=Path,
                         help="circuit file to include in place of ricker_tx (repeatable)")
     parser.add_argument("--divisor", type=int, default=64, help="largest step as a fraction of the period")
     args = parser.parse_args(argv)
-    root = Path.cwd()
     circuits = [path.resolve() for path in args.circuit] if args.circuit else [
-        root / "circuits" / "ricker_tx.spice"]
+        Path.cwd() / "circuits" / "ricker_tx.spice"]
+    name = module.removesuffix("_bench")
     try:
         figures = run(circuits, args.divisor)
-    except (BenchError, CompressionError, fft.WindowError, KeyError, OSError) as error:
-        print(f"compress: {error}", file=sys.stderr)
+    except (BenchError, CompressionError, fft.WindowError, KeyError, OSError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return command("compress_bench", "Output P1dB of the amplifier from staircase drive sweeps.", run, (), argv)
 
 
 if __name__ == "__main__":

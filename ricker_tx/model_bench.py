@@ -1,15 +1,13 @@
 """Model bench: transistor drive sweeps at three supplies, the model's fit and its figures."""
 
-import argparse
 import json
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from ricker_tx import compress, compress_bench, fft, model, modulation
-from ricker_tx.compress import FREQUENCY, CompressionError
+from ricker_tx.compress import FREQUENCY
 from ricker_tx.compress_bench import BenchError
 
 SUPPLY_FACTORS = (1.0, 0.95, 1.05)
@@ -159,23 +157,8 @@ def judge(sweeps, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ricker_tx.model_bench",
-                                     description="Fit the behavioural model to transistor sweeps and judge it.")
-    parser.add_argument("--circuit", action="append", type=Path,
-                        help="circuit file to include in place of ricker_tx (repeatable)")
-    parser.add_argument("--divisor", type=int, default=64, help="largest step as a fraction of the period")
-    args = parser.parse_args(argv)
-    circuits = [path.resolve() for path in args.circuit] if args.circuit else [
-        Path.cwd() / "circuits" / "ricker_tx.spice"]
-    try:
-        figures = run(circuits, args.divisor)
-    except (BenchError, CompressionError, model.FitError, modulation.ModulationError, fft.WindowError,
-            KeyError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return compress_bench.command("model_bench", "Fit the behavioural model to transistor sweeps and judge it.",
+                                  run, (model.FitError, modulation.ModulationError), argv)
 
 
 if __name__ == "__main__":

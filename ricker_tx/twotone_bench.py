@@ -1,13 +1,11 @@
 """Two tones through the transistors, against the model's OIP3 at the same drive."""
 
-import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from ricker_tx import compress, compress_bench, fft, model, model_bench, modulation
-from ricker_tx.compress import FREQUENCY, CompressionError
+from ricker_tx.compress import FREQUENCY
 from ricker_tx.compress_bench import BenchError
 
 SPACING = modulation.TWO_TONE_SPACING
@@ -84,20 +82,8 @@ def run(circuits, divisor):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m ricker_tx.twotone_bench",
-                                     description="OIP3 of the transistors from two tones, against the model's.")
-    parser.add_argument("--divisor", type=int, default=64, help="largest step as a fraction of the period")
-    args = parser.parse_args(argv)
-    circuits = [Path.cwd() / "circuits" / "ricker_tx.spice"]
-    try:
-        figures = run(circuits, args.divisor)
-    except (BenchError, CompressionError, model.FitError, modulation.ModulationError, fft.WindowError,
-            KeyError, OSError) as error:
-        print(f"twotone: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return compress_bench.command("twotone_bench", "OIP3 of the transistors from two tones, against the model's.",
+                                  run, (model.FitError, modulation.ModulationError), argv)
 
 
 if __name__ == "__main__":

@@ -67,12 +67,24 @@ with the same two tones as the model, 250 MHz apart, each 20 dB under the input 
 The tones and the third-order products are read over the last 8 ns and must agree with the 8 ns
 before within 0.05 and 0.5 dB.
 
+| typ, commit 31e7eb5 | Transistors | Model |
+|---|---|---|
+| tone input, each (dBm) | -34.50 | -34.50 |
+| tone output, each (dBm) | -11.77 | |
+| third-order products, lower and upper (dBm) | -69.37, -69.10 | |
+| OIP3, worse side (dBm) | 16.90 | 17.48 |
+
+The model's OIP3 is 0.57 dB over the transistors' at typ, on the side that the joint fit of k3
+leads us to expect. Both are well over the stretch row's 10 dBm. The transistor run took 41 s of
+ngspice CPU after the 197 s of the model bench's sweeps.
+
 ## The planted model fault
 
-The model fault must move a figure of the model. We tried the slips below on clean copies, each
-with the model bench at the corners named, before choosing one. The figures are from those scratch
-runs of the first cut of the bench. The first five ran before the fit's 0.5 dB gate was restored,
-and some before g0 was taken from the nominal sweep, which moved the figures by under 0.1 dB.
+The model fault must move a figure of the model past its limit. We tried the slips below on clean
+copies, each with the model bench at the corners named, before choosing one. The figures are from
+those scratch runs. The first five rows ran on the first cut of the bench, before the fit's 0.5 dB
+gate was restored and before g0 was taken from the nominal sweep, which moved the figures by under
+0.1 dB. "none" is a corner where the bench stopped without a figure.
 
 | Slip | Corners | evm (dB) | model_p1db (dB) | What happened |
 |---|---|---|---|---|
@@ -91,14 +103,24 @@ and some before g0 was taken from the nominal sweep, which moved the figures by 
 | pa_match_out shunt arm at a tenth of its side | typ | -38.9 | 0.17 | gain falls 3.5 dB and P1dB 2.7 dB |
 | pa_match_out 2f0 trap capacitor at a tenth of its side | typ | -37.9 | 0.24 | little change |
 | pa_predriver R_B ten times long (1.35 kohm) | typ, fast_cold | -38.1, -37.6 | 0.17, 0.59 | little change |
+| pa_bias output mirror with six units | all four | -39.5 to -36.9 | 0.07 to 0.70 | the gain droops 0.7 dB before its knee at typ, the largest error |
+| pa_bias output mirror with five units | typ, fast_cold | -37.6, -42.6 | 0.57, 0.23 | as above, smaller |
+| pa_bias driver mirror with five units | typ, fast_cold | -37.7, -37.6 | 0.20, 0.51 | little change |
+| pa_bias driver mirror with four units | all four | none to -36.8 | none to 0.71 | 0.71 dB at fast_cold; slow_hot falls only 0.70 dB by -9 dBm |
+| pa_bias driver mirror with three units | all four | none | none | no 1 dB point at typ, slow_hot and slow_cold; the AM-PM fit missed fast_cold by 3.5 degrees |
+| pa_bias pre-driver mirror with five units | typ, fast_cold | -38.0, -37.5 | 0.20, 0.56 | little change |
+| pa_bias pre-driver mirror with two units | typ, fast_cold | none, -53.2 | none, 0.06 | the pre-driver's expansion cancels the output's compression at fast_cold |
 
 No slip pushed evm or model_p1db over its limit with a figure. The model is refitted to the faulty
 transistors at each corner, so a slip that changes the amplifier but leaves its curve within the
 model's form moves both sides together. EVM is taken 6 dB under the amplifier's own P1dB, where the
-gain has moved by at most about 1 dB, and every slip left the AM-PM under 6 degrees up to P1dB (or up to the top of the sweep where it had none), so
-EVM stayed near -38 dB. Only a curve that the form cannot follow (a near-class-B stage's gain
-expansion) or a broken reference stopped the bench.
+gain has moved by at most about 1 dB, and every slip whose sweep reached its 1 dB point left the
+AM-PM under 6 degrees up to it, so EVM stayed between -36.8 and -53 dB. The P1dB
+error grows where one stage's expansion holds the gain a little under 1 dB down before the knee,
+and reached 0.71 dB. A curve that the form cannot follow (a near-class-B stage's gain expansion)
+or a broken reference stops the bench instead.
 
-The fault adopted is the first slip, the plan's own example, in `tests/faults/bias_output_mirror_quarter.patch`.
-Its [[fault]] entry names the evm row, which it fails at every corner by stopping the model bench,
-not by moving a figure past the limit. `signoff/pending` keeps that open as `model_fault`.
+We entered the first slip, the plan's own example, as a [[fault]] on the evm row. Its run stopped
+the model bench at every corner, and signoff did not count it as caught, because no item of the row
+went from pass to fail (an item without a value is not a failing figure). The entry was taken out
+again, and the model fault stays open in `signoff/pending` as `model_fault`.
