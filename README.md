@@ -22,11 +22,13 @@ hand-written SPICE run in ngspice 45.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ricker_tx.toml` of the circuits as of
-commit 91838f9, whose verdict was SIGNOFF OPEN. pa_core was simulated from its extracted layout
-(capacitance only) and every other block from its schematic. signoff labels such rows "schematic"
-in its table, because not every block is extracted. The table was written by
+Every figure below comes from one `signoff run signoff/ricker_tx.toml`, the one that `.ci/run`
+made in a fresh clone of commit 2cccad2, whose verdict was SIGNOFF PASS. pa_core was simulated
+from its extracted layout (capacitance only) and every other block from its schematic. signoff
+labels such rows "schematic" in its table, because not every block is extracted. The evm,
+model_p1db and oip3 rows come from the behavioural model. The table was written by
 `python -m ricker_tx.results_table` from that run's `build/signoff/ricker_tx/spec/values.csv`.
+`doc/datasheet.md` was generated from the same run.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | typ, 8 samples |
 |---|---|---|---|---|---|---|
@@ -42,15 +44,15 @@ in its table, because not every block is extracted. The table was written by
 | pae (stretch) | at least 6 % | 8.7 |  |  |  |  |
 | gain_tran | at least 13 dB | 22.8 | 16 | 21.3 | 28.6 |  |
 | op1db_mismatch | at least 2 dBm |  |  |  |  | 7.1 |
-| evm | at most -22 dB | not measured | not measured | not measured | not measured | not measured |
-| model_p1db | at most 1 dB | not measured | not measured | not measured | not measured | not measured |
-| oip3 | at least 10 dBm | not measured | not measured | not measured | not measured | not measured |
+| evm | at most -22 dB | -38.3 | -38.7 | -38.4 | -37.8 |  |
+| model_p1db | at most 1 dB | 0.0875 | 0.0857 | 0.0112 | 0.488 |  |
+| oip3 (stretch) | at least 10 dBm | 17.5 | 14.9 | 15.6 | 19.5 |  |
 
 vc_peak is judged at 1.32 V at every corner. Where a row is judged at 1.32 V or over samples, the
 worst value is shown.
 
-Every row that is built is met at every corner, on the extracted core. The model rows wait for the
-behavioural model and are listed in `signoff/pending`, with the other parts not yet built.
+Every row is met at every corner. The planted fault that must move a model row is still open,
+and `signoff/pending` lists it with the other open items.
 
 The compress bench also prints these figures at each corner's P1dB, in the same run. The driver's
 crest stays under the 1.6 V that every collector is held to.
@@ -68,10 +70,37 @@ The output network loses 1.52 dB at slow_hot and 1.32 V, 0.02 dB over the 1.5 dB
 architecture budgets for it, which `signoff/pending` lists. Every other corner is within it. `doc/compression-budget.md` splits the 1 dB of
 compression between the stages at slow_hot and fast_cold.
 
-The drawn core has its own configuration, `signoff/pa_core.toml`, whose run in the same session
+The drawn core has its own configuration, `signoff/pa_core.toml`, whose run in the same `.ci/run`
 came back SIGNOFF PASS. DRC found no error, LVS matched, and the layout fault was caught by lvs. Its
 one row, gain_extracted, is the function bench's gain with the extracted core: 22.8 dB at typ,
 16.0 dB at slow_hot, 21.3 dB at slow_cold and 28.6 dB at fast_cold, against at least 13 dB.
+
+## Behavioural model
+
+`ricker_tx/model.py` is a memoryless model of the whole amplifier: Rapp's AM-AM with a cubic
+term, a saturating AM-PM, and gain and saturation level linear in vdd. The model bench fits it at
+each corner from its own staircase sweeps of the amplifier at vdd and vdd ± 5% (extracted core,
+schematic elsewhere), then judges it with 16-QAM and two tones. `doc/behavioural-model.md`
+describes the fit, where it departs from the plan and why, and the slips that were tried as its
+planted fault. The datasheet lists the fitted parameters at every corner.
+
+| Model bench figure, run of 2cccad2 | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| output P1dB, transistors, model bench sweep (dBm) | 7.26 | 4.28 | 5.15 | 9.70 |
+| output P1dB, model (dBm) | 7.18 | 4.37 | 5.16 | 9.21 |
+| model against its own sweep, the model_p1db row (dB) | 0.09 | 0.09 | 0.01 | 0.49 |
+| model against the compress bench's op1db (dB) | 0.14 | 0.07 | 0.00 | 0.67 |
+| worst AM-AM miss over the fitted levels (dB) | 0.13 | 0.10 | 0.14 | 0.22 |
+| 16-QAM peak input against the input P1dB (dB) | -0.39 | -0.40 | -0.39 | -0.39 |
+| ngspice CPU of the three sweeps (s) | 199 | 236 | 200 | 233 |
+
+The model bench holds each level 3 ns, against 2τ and 5τ in the compress bench, so its own P1dB
+reads up to 0.18 dB under the compress bench's (fast_cold). `make twotone` ran two tones 20 dB
+under the input P1dB through the transistors at typ on commit 31e7eb5, whose model bench code is
+that of the results' run. The transistors gave an OIP3 of 16.90 dBm and the model 17.48 dBm.
+
+No circuit slip that was tried pushes evm or model_p1db past its limit, so the planted fault that
+must move a model row stays open in `signoff/pending`.
 
 ## Output network and load pull
 
@@ -167,7 +196,7 @@ picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run
 | `ricker_tx/` | raw reader, FFT, S-parameters, stability, compression, bias, load pull, behavioural model, 16-QAM and two-tone, datasheet and table code |
 | `signoff/` | the locked limits copies, the two configurations and the pending list |
 | `tests/` | pytest checks, `cases/` and `faults/` |
-| `doc/` | design review table, design notes, failure notes, plots |
+| `doc/` | design review table, datasheet, design notes, failure notes, plots |
 
 ## Benches
 
@@ -178,16 +207,20 @@ picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run
 | function | deck and post | 2 ns transient at -35 dBm, gain by FFT, `ricker_tx.function` | 5.4 s | 60 s |
 | quiescent | deck | 20 ns transient with no drive | 3.1 s | 30 s |
 | compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 342 to 492 s | 180 s |
+| model | command | staircase sweeps at vdd and vdd ± 5%, the model's fit, EVM and OIP3, `ricker_tx.model_bench` | 197 s | about 360 s |
+| twotone | command, `make twotone` only | the model bench's sweeps and fit, then two tones through the transistors, `ricker_tx.twotone_bench` | 239 s | none |
 | loadpull | command, `make loadpull` only | 19 loads, three feeds, two corners, each to its own P1dB, `ricker_tx.loadpull` | 3425 s | none |
 
 The first four times are the user and system CPU of `signoff sim ... --corner typ --samples 0`
-on one thread, with the extracted core. The compress and load pull times are the ngspice CPU that
-their scripts print, over the sixteen compress runs of the results' `signoff run` (342 s for a
-mismatch sample at typ, 492 s at slow_hot). A compress run is over its budget by 90 to 173%. It
-holds two reference levels and about eight grid levels for 11 ns each, and the two levels around
-P1dB for 26 ns, at a step of T/64. The whole `signoff run signoff/ricker_tx.toml` took 866 s of
-wall time for its rows on 8 cores, most of it the sixteen compress runs (four corners, three more at 1.32 V,
-eight mismatch samples, and fast_cold once more at 1.32 V, which is its own supply).
+on one thread, with the extracted core. The compress, model, two-tone
+and load pull times are the ngspice CPU that their scripts print. Over the sixteen compress runs
+of the results' `signoff run` they were 340 to 522 s (522 s at slow_hot), so a compress run is
+over its budget by 89 to 190%. It holds two reference levels and about eight grid levels for
+11 ns each, and the two levels around P1dB for 26 ns, at a step of T/64. The model bench took
+199 to 236 s a corner in the same run, within the architecture's six CPU minutes. The rows of
+the whole `signoff run signoff/ricker_tx.toml` took 1032 s of wall time on 8 cores, most of it the
+sixteen compress runs (four corners, three more at 1.32 V, eight mismatch samples, and fast_cold
+once more at 1.32 V, which is its own supply), and `.ci/run` took 18.4 minutes in all.
 
 Every bench feeds vcc through 0.5 nH and 0.2 ohm, sinks IREF through a 100 uA source with
 1 Mohm across it, drives `rfin` from a 50 ohm source whose envelope ramps over 100 ps, loads

@@ -55,10 +55,12 @@ third-order product.
   The 16-QAM peaks stay under the input P1dB at every corner, well inside the fitted range.
 - **Levels are held 3 ns, not 2τ.** With 2τ holds the bench would take about 3.4 times the CPU.
   The short holds leave the HBT's thermal state (τ = 5.2 ns) a little behind. The settledness
-  guard cannot see this, because a thermal error E left at the last window moves only about
-  0.05·E between two windows 0.26 ns apart. Against the compress bench in the same run, the
-  nominal sweep reads under 0.01 dB low below P1dB - 2 dB and up to 0.05 dB low at the levels
-  around P1dB, so its output P1dB at fast_cold is 0.18 dB under the compress bench's.
+  guard cannot see this, because a thermal error E left at the last window moves only about 0.05·E
+  between two windows 0.26 ns apart. In the results' run (commit 2cccad2) the nominal sweep's gain
+  is less than 0.01 dB under the compress bench's at each of that bench's grid levels, which it
+  holds for 2τ, up to 1.1 dB (fast_cold) to 2.5 dB (typ) under P1dB. The compress bench holds the
+  two levels around P1dB for 5τ, and its output P1dB is 0.01 to 0.18 dB over the model bench's own
+  (the most at fast_cold), a difference that also includes the 2 dB grid's interpolation.
 
 ## Two tones through the transistors
 
