@@ -115,14 +115,17 @@ gate was restored and before g0 was taken from the nominal sweep, which moved th
 
 No slip pushed evm or model_p1db over its limit with a figure. The model is refitted to the faulty
 transistors at each corner, so a slip that changes the amplifier but leaves its curve within the
-model's form moves both sides together. EVM is taken 6 dB under the amplifier's own P1dB, where the
-gain has moved by at most about 1 dB, and every slip whose sweep reached its 1 dB point left the
-AM-PM under 6 degrees up to it, so EVM stayed between -36.8 and -53 dB. The P1dB
-error grows where one stage's expansion holds the gain a little under 1 dB down before the knee,
-and reached 0.71 dB. A curve that the form cannot follow (a near-class-B stage's gain expansion)
-or a broken reference stops the bench instead.
+model's form moves both sides together. EVM is taken 6 dB under the amplifier's own P1dB, where
+the gain has moved by at most about 1 dB, and every slip whose sweep reached its 1 dB point left
+the AM-PM under 6 degrees up to it, so EVM stayed between -36.8 and -53 dB. The P1dB error grows
+where the gain droops slowly to a little under 1 dB down before a sharp knee (0.73 dB at -15 dBm
+at typ with six output mirror units), and reached 0.71 dB. A curve that the form cannot follow (a
+near-class-B stage's gain expansion) or a broken reference stops the bench instead.
 
-We entered the first slip, the plan's own example, as a [[fault]] on the evm row. Its run stopped
-the model bench at every corner, and signoff did not count it as caught, because no item of the row
-went from pass to fail (an item without a value is not a failing figure). The entry was taken out
-again, and the model fault stays open in `signoff/pending` as `model_fault`.
+The plan's example is the output reference drawn as Nx = 4, which in this design (1 mA into the
+reference) would set the array at 8 mA, as the mirror with four units does. The plan has it idle
+near 4 mA and near class B, which is what the mirror with two units gives, so we entered that slip
+as a [[fault]] on the evm row. Its run stopped the model bench at every corner, and signoff did
+not count it as caught, because no item of the row went from pass to fail (an item without a value
+is not a failing figure). The entry was taken out again, and the model fault stays open in
+`signoff/pending` as `model_fault`.
