@@ -83,13 +83,14 @@ First round
      - serious
      - The model fault is chosen by the row it must push over its limit and shown on a clean copy
        first. The candidate is the output reference drawn as Nx = 4.
-     - comes with the model, listed in ``signoff/pending``
+     - Open. Twenty-two slips were tried and none pushed evm or model_p1db over its limit
+       (``doc/behavioural-model.md``), so ``model_fault`` stays in ``signoff/pending``
    * - 9
      - Rapp's AM-AM alone has no cubic term for p > 1, so the model's OIP3 is meaningless.
      - moderate
      - The AM-AM carries a third-order term fitted to the low-drive sweep, and ``make twotone``
        records the model against the transistors.
-     - comes with the model, listed in ``signoff/pending``
+     - model bench (oip3 row) and ``make twotone`` (``doc/behavioural-model.md``)
    * - 10
      - The parallel-loss inductor flatters stability above the band, where its Q falls to 7.
      - moderate
