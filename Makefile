@@ -25,7 +25,8 @@ test: venv
 	$(PYTHON) -m pytest -q -rx tests
 
 # CORE LAYOUT
-# The GDS is built from the script, never committed.
+# The GDS is built from the script, never committed. The kit's PCell library writes a fixed
+# file in /tmp while it loads, so two layout builds must not run at once (make -j).
 layout:
 	$(PYTHON_EXE) layout/pa_core.py
 

@@ -69,7 +69,7 @@ class Sweep:
 # DECK
 
 def deck(header, netlist, circuits, levels_pwl, stop, tmax, raw_name, saved, harness=HARNESS,
-         title="compress: staircase drive sweep at 61.5 GHz"):
+         title="compress: staircase drive sweep at 61.5 GHz", carrier="sin(2*pi*61.5e9*time)"):
     lines = [f"* {title}",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in circuits]
@@ -77,7 +77,7 @@ def deck(header, netlist, circuits, levels_pwl, stop, tmax, raw_name, saved, har
     lines.append("venv env 0 pwl(")
     lines += [f"+ {time:.6e} {value:.6e}" for time, value in levels_pwl]
     lines.append("+ )")
-    lines.append("bdrive src 0 v = v(env) * sin(2*pi*61.5e9*time)")
+    lines.append(f"bdrive src 0 v = v(env) * {carrier}")
     saves = [re.sub(r"^i\((v\..*)\)$", r"\1#branch", name) for name in saved]
     lines += ["", f".options reltol={RELTOL:g}", "", ".control", "set num_threads=1", "set filetype=binary",
               "save " + " ".join(saves),

@@ -18,19 +18,7 @@ SETTLE = 2 * compress.TAU
 SETTLE_DB = 0.05
 PRODUCT_SETTLE_DB = 0.5
 SAVED = ["v(rfout)"]
-
-
-def steps_deck(header, netlist, circuits, emf, stop, tmax):
-    lines = ["* twotone: two equal tones 250 MHz apart at 61.5 GHz",
-             f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in circuits]
-    lines += ["", compress_bench.HARNESS.rstrip(), "", "* RF DRIVE",
-              f"venv env 0 pwl(0 0 {compress.RAMP:.6e} {emf:.6e} {stop:.6e} {emf:.6e})",
-              f"bdrive src 0 v = v(env) * (sin(2*pi*{TONES[0]:.6e}*time) + sin(2*pi*{TONES[1]:.6e}*time))",
-              "", f".options reltol={compress_bench.RELTOL:g}", "", ".control", "set num_threads=1",
-              "set filetype=binary", "save " + " ".join(SAVED),
-              f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}", "write twotone.raw", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+CARRIER = f"(sin(2*pi*{TONES[0]:.6e}*time) + sin(2*pi*{TONES[1]:.6e}*time))"
 
 
 def products(time, output, end):
@@ -64,7 +52,9 @@ def run(circuits, divisor):
     tone_dbm = figures["pin_p1db_dbm"] - model_bench.TWO_TONE_BACKOFF_DB
     emf = float(compress.emf_peak(tone_dbm))
     stop = compress.RAMP + SETTLE + 2 * WINDOW
-    text = steps_deck(header, netlist, circuits, emf, stop, 1 / FREQUENCY / divisor)
+    envelope = [(0.0, 0.0), (compress.RAMP, emf), (stop, emf)]
+    text = compress_bench.deck(header, netlist, circuits, envelope, stop, 1 / FREQUENCY / divisor, "twotone.raw",
+                               SAVED, title="twotone: two equal tones 250 MHz apart at 61.5 GHz", carrier=CARRIER)
     plot, seconds = compress_bench.simulate(folder, "twotone", text, stop)
     print(f"twotone: ran {stop * 1e9:.1f} ns in {plot.scale.size} points and {seconds:.1f} s of CPU, "
           f"{cpu + seconds:.1f} s in all", file=sys.stderr)

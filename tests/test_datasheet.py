@@ -167,12 +167,14 @@ def test_missing_run_folder_fails(tmp_path, out, capsys):
     assert_fails_and_writes_nothing(tmp_path / "absent", out, capsys, "no such run folder")
 
 
-def test_model_without_a_figure_fails(run, out, capsys):
-    path = run / "spec" / "model" / "fast_cold" / "model.json"
+@pytest.mark.parametrize("corner, group, key", [("fast_cold", "figures", "evm_db"),
+                                               ("typ", "parameters", "smoothness")])
+def test_model_without_a_figure_or_parameter_fails(run, out, capsys, corner, group, key):
+    path = run / "spec" / "model" / corner / "model.json"
     model = json.loads(path.read_text())
-    del model["figures"]["evm_db"]
+    del model[group][key]
     path.write_text(json.dumps(model))
-    assert_fails_and_writes_nothing(run, out, capsys, "evm_db")
+    assert_fails_and_writes_nothing(run, out, capsys, key)
 
 
 def test_model_of_another_corner_fails(run, out, capsys):
@@ -199,11 +201,3 @@ def test_pending_line_without_reason_fails(run, out, tmp_path, capsys):
                            "--commit", "1234abc"]) != 0
     assert "has no reason" in capsys.readouterr().err
     assert (out / "datasheet.md").read_text() == "previous\n"
-
-
-def test_model_without_a_parameter_fails(run, out, capsys):
-    path = run / "spec" / "model" / "typ" / "model.json"
-    model = json.loads(path.read_text())
-    del model["parameters"]["smoothness"]
-    path.write_text(json.dumps(model))
-    assert_fails_and_writes_nothing(run, out, capsys, "smoothness")

@@ -207,7 +207,7 @@ picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run
 | function | deck and post | 2 ns transient at -35 dBm, gain by FFT, `ricker_tx.function` | 5.4 s | 60 s |
 | quiescent | deck | 20 ns transient with no drive | 3.1 s | 30 s |
 | compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 342 to 492 s | 180 s |
-| model | command | staircase sweeps at vdd and vdd ± 5%, the model's fit, EVM and OIP3, `ricker_tx.model_bench` | 197 s | about 360 s |
+| model | command | staircase sweeps at vdd and vdd ± 5%, the model's fit, EVM and OIP3, `ricker_tx.model_bench` | 199 s | about 360 s |
 | twotone | command, `make twotone` only | the model bench's sweeps and fit, then two tones through the transistors, `ricker_tx.twotone_bench` | 239 s | none |
 | loadpull | command, `make loadpull` only | 19 loads, three feeds, two corners, each to its own P1dB, `ricker_tx.loadpull` | 3425 s | none |
 
@@ -217,7 +217,8 @@ and load pull times are the ngspice CPU that their scripts print. Over the sixte
 of the results' `signoff run` they were 340 to 522 s (522 s at slow_hot), so a compress run is
 over its budget by 89 to 190%. It holds two reference levels and about eight grid levels for
 11 ns each, and the two levels around P1dB for 26 ns, at a step of T/64. The model bench took
-199 to 236 s a corner in the same run, within the architecture's six CPU minutes. The rows of
+199 to 236 s a corner in the same run, within the architecture's six CPU minutes, and the
+two-tone run of commit 31e7eb5 took 239 s. The rows of
 the whole `signoff run signoff/ricker_tx.toml` took 1032 s of wall time on 8 cores, most of it the
 sixteen compress runs (four corners, three more at 1.32 V, eight mismatch samples, and fast_cold
 once more at 1.32 V, which is its own supply), and `.ci/run` took 18.4 minutes in all.

@@ -69,7 +69,7 @@ with the same two tones as the model, 250 MHz apart, each 20 dB under the input 
 The tones and the third-order products are read over the last 8 ns and must agree with the 8 ns
 before within 0.05 and 0.5 dB.
 
-| typ, commit 31e7eb5 | Transistors | Model |
+| typ, commit 31e7eb5 | Transistors (extracted core, schematic elsewhere) | Model |
 |---|---|---|
 | tone input, each (dBm) | -34.50 | -34.50 |
 | tone output, each (dBm) | -11.77 | |
@@ -83,7 +83,8 @@ ngspice CPU after the 197 s of the model bench's sweeps.
 ## The planted model fault
 
 The model fault must move a figure of the model past its limit. We tried the slips below on clean
-copies, each with the model bench at the corners named, before choosing one. The figures are from
+copies, each with the model bench at the corners named (extracted core, schematic elsewhere), before
+choosing one. The figures are from
 those scratch runs. The first five rows ran on the first cut of the bench, before the fit's 0.5 dB
 gate was restored and before g0 was taken from the nominal sweep, which moved the figures by under
 0.1 dB. "none" is a corner where the bench stopped without a figure.

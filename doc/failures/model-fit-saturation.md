@@ -19,4 +19,5 @@ unfitted part. The worst miss over the fitted levels is now 0.22 dB (fast_cold),
 0.5 dB stops the bench.
 
 The figures come from scratch model bench runs of the first cut at the four corners, and the
-fixed fit's from the results' run of commit 2cccad2. `doc/behavioural-model.md` has the rest.
+fixed fit's from the results' run of commit 2cccad2, both on the extracted core with every
+other block from its schematic. `doc/behavioural-model.md` has the rest.
