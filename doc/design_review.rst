@@ -83,8 +83,9 @@ First round
      - serious
      - The model fault is chosen by the row it must push over its limit and shown on a clean copy
        first. The candidate is the output reference drawn as Nx = 4.
-     - Open. Twenty-two slips were tried and none pushed evm or model_p1db over its limit
-       (``doc/behavioural-model.md``), so ``model_fault`` stays in ``signoff/pending``
+     - Open. Twenty-three slips were tried and none pushed evm or model_p1db over its limit.
+       Run through their own measured curves, the near-class-B slips give an EVM of -26.1 dB at
+       worst (``doc/behavioural-model.md``), so ``model_fault`` stays in ``signoff/pending``
    * - 9
      - Rapp's AM-AM alone has no cubic term for p > 1, so the model's OIP3 is meaningless.
      - moderate

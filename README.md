@@ -100,7 +100,10 @@ under the input P1dB through the transistors at typ on commit 31e7eb5, whose mod
 that of the results' run. The transistors gave an OIP3 of 16.90 dBm and the model 17.48 dBm.
 
 No circuit slip that was tried pushes evm or model_p1db past its limit, so the planted fault that
-must move a model row stays open in `signoff/pending`.
+must move a model row stays open in `signoff/pending`. The slips that come nearest bias a stage
+near class B. Their gain expands in a way that the model's form cannot follow, so the bench stops
+without a figure, and even their own measured curves give an EVM of -26.1 dB at worst
+(scratch runs, in the behavioural model notes under "Why no slip fires").
 
 ## Output network and load pull
 

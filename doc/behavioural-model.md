@@ -88,6 +88,9 @@ choosing one. The figures are from
 those scratch runs. The first five rows ran on the first cut of the bench, before the fit's 0.5 dB
 gate was restored and before g0 was taken from the nominal sweep, which moved the figures by under
 0.1 dB. "none" is a corner where the bench stopped without a figure.
+The last five rows ran on copies of b482322 whose model bench had its sweep top raised from -9 to
+-1 dBm, so that a slip which compresses late still reaches a 1 dB point. The product bench keeps
+-9 dBm, because past it ngspice stopped on its time step at fast_cold on two of these copies.
 
 | Slip | Corners | evm (dB) | model_p1db (dB) | What happened |
 |---|---|---|---|---|
@@ -113,20 +116,59 @@ gate was restored and before g0 was taken from the nominal sweep, which moved th
 | pa_bias driver mirror with three units | all four | none | none | no 1 dB point at typ, slow_hot and slow_cold; the AM-PM fit missed fast_cold by 3.5 degrees |
 | pa_bias pre-driver mirror with five units | typ, fast_cold | -38.0, -37.5 | 0.20, 0.56 | little change |
 | pa_bias pre-driver mirror with two units | typ, fast_cold | none, -53.2 | none, 0.06 | the pre-driver's expansion cancels the output's compression at fast_cold |
+| pa_bias output mirror with two units, top at -1 dBm | typ, slow_hot, fast_cold | none, -37.5, none | none, 0.31, none | 1.6 dB of expansion at typ before a sharp knee, which the fit missed by 1.17 dB; the fast_cold fit did not converge |
+| pa_bias output mirror with seven units, top at -1 dBm | all four | -38.6 to -37.8, none at fast_cold | 0.04 to 0.30 | ngspice stopped on its time step past -9 dBm in the fast_cold sweep at 0.95 vdd |
+| pa_bias driver mirror with four units, top at -1 dBm | all four | -37.9 to -36.8 | 0.01 to 0.71 | slow_hot now reaches its 1 dB point at -7.0 dBm, with 0.01 dB of error |
+| pa_bias pre-driver mirror with one unit, top at -1 dBm | typ, slow_hot, fast_cold | none | none | 2.3 dB of expansion before the knee at typ and fast_cold, missed by 1.45 and 1.93 dB; slow_hot still expands at -1 dBm |
+| pa_bias driver mirror with one unit, top at -1 dBm | typ, slow_hot, fast_cold | none | none | typ falls 0.72 dB by -1 dBm and slow_hot not at all; ngspice stopped on its time step in the fast_cold sweep at 0.95 vdd |
 
 No slip pushed evm or model_p1db over its limit with a figure. The model is refitted to the faulty
 transistors at each corner, so a slip that changes the amplifier but leaves its curve within the
 model's form moves both sides together. EVM is taken 6 dB under the amplifier's own P1dB, where
 the gain has moved by at most about 1 dB, and every slip whose sweep reached its 1 dB point left
-the AM-PM under 6 degrees up to it, so EVM stayed between -36.8 and -53 dB. The P1dB error grows
-where the gain droops slowly to a little under 1 dB down before a sharp knee (0.73 dB at -15 dBm
-at typ with six output mirror units), and reached 0.71 dB. A curve that the form cannot follow (a
-near-class-B stage's gain expansion) or a broken reference stops the bench instead.
+the AM-PM under 10 degrees up to it. The P1dB error grows where the gain droops slowly to a little
+under 1 dB down before a sharp knee (0.73 dB at -15 dBm at typ with six output mirror units), and
+reached 0.71 dB. A curve that the form cannot follow (a near-class-B stage's gain expansion) or a
+broken reference stops the bench instead.
 
-The plan's example is the output reference drawn as Nx = 4, which in this design (1 mA into the
-reference) would set the array at 8 mA, as the mirror with four units does. The plan has it idle
-near 4 mA and near class B, which is what the mirror with two units gives, so we entered that slip
-as a [[fault]] on the evm row. Its run stopped the model bench at every corner, and signoff did
-not count it as caught, because no item of the row went from pass to fail (an item without a value
-is not a failing figure). The entry was taken out again, and the model fault stays open in
-`signoff/pending` as `model_fault`.
+### Why no slip fires
+
+We then asked whether any model that follows the transistors could fail the evm row on these
+slips. The bench's own 16-QAM EVM (same symbols, shaping and drive, 6 dB under the sweep's own
+P1dB) was run through the measured nominal sweep itself, used as a memoryless table of gain and
+phase interpolated in log amplitude. This is the EVM of a model that matches every measured level.
+The sweeps are those of the scratch runs above.
+
+| Sweep | Corner | EVM through the measured curve (dB) |
+|---|---|---|
+| clean design, CI run of 2cccad2 | all four | -37.9 to -37.5 |
+| output mirror with two units | typ, slow_hot, fast_cold | -34.6, -41.5, -31.2 |
+| driver mirror with four units | all four | -37.6 to -36.3 |
+| pre-driver mirror with one unit | typ, fast_cold | -29.1, -28.3 |
+| driver mirror with one unit | fast_cold | -26.1 |
+
+Even the near-class-B slips stay 4 dB or more under the -22 dB limit. Two scratch calculations
+show how far off the limit is. With the clean design's fitted AM-AM at typ and fast_cold and an
+AM-PM of α·A² alone, EVM reaches -22 dB only once the phase has turned about 40 degrees at P1dB
+(-22.5 and -21.7 dB at 40 degrees), against under 10 degrees in every slip above. With AM-AM
+alone, a curve needs about 7 dB of gain expansion ahead of its knee. A smooth gain step centred
+at -15 dBm ahead of a Rapp knee with p = 3 gave -23.2 dB for a 6 dB step and -21.2 dB for 8 dB,
+against 2.9 dB of expansion at most in the slips above.
+
+The model_p1db row is held by the fit itself, which takes the levels up to 4 dB past the sweep's
+own P1dB. Refitted without the 0.5 dB gate, the output mirror with two units (typ, fast_cold) and
+the pre-driver mirror with one unit (fast_cold), whose curves the form misses by 1.2 to 2.3 dB,
+still put the model's P1dB within 0.61 to 0.69 dB of the transistors'. The refitted pre-driver
+case at typ never falls 1 dB at all.
+
+So with the specification's model form, its EVM drive and its limits, no slip of this topology
+that we found can push a model row over its limit with a figure. The slips that come nearest
+change the gain curve in ways that the form cannot follow, and the bench then stops without a
+figure, which signoff does not count as a caught fault. We did not try slips inside the drawn
+core, which would need a change to the layout script. The plan's example is the output reference
+drawn as Nx = 4, which in this design (1 mA into the reference) would set the array at 8 mA, as
+the mirror with four units does. The plan has it idle near 4 mA and near class B, which is what
+the mirror with two units gives, so we entered that slip as a [[fault]] on the evm row. Its run
+stopped the model bench at every corner, and signoff did not count it as caught, because no item
+of the row went from pass to fail (an item without a value is not a failing figure). The entry
+was taken out again, and the model fault stays open in `signoff/pending` as `model_fault`.

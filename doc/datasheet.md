@@ -146,7 +146,7 @@ These rows stand in `signoff/pending`. Each is still run and printed.
 
 | Item | Reason |
 |---|---|
-| `model_fault` | no circuit slip tried pushes evm or model_p1db past its limit: twenty-two slips on clean copies gave evm from -53 to -36.8 dB and model_p1db up to 0.71 dB, or stopped the model bench, which signoff does not count as a caught fault (the output mirror with two units, which idles the array near 4 mA as the plan's example does, stopped it at every corner) |
+| `model_fault` | no circuit slip tried pushes evm or model_p1db past its limit: twenty-three slips on clean copies gave evm from -53 to -36.8 dB and model_p1db up to 0.71 dB, or stopped the model bench, which signoff does not count as a caught fault; the near-class-B slips that stop it (output mirror with two units, pre-driver or driver mirror with one) give -26.1 dB at worst when the EVM is run through their own measured curves, so no model that follows them reaches the -22 dB limit either |
 | `core_wiring` | the core's ground connection carries no inductance in any netlist, because ngspice joins every net named gnd to node 0 inside each subcircuit, so an inductor at the core's gnd port is shorted; the drawn ground bars are estimated at about 3 pH |
 | `network_loss` | the output network loses 1.52 dB from the array to the port at slow_hot and 1.32 V, over the 1.5 dB that the architecture budgets; every other corner is at 1.17 to 1.47 dB |
 | `pdc_margin` | quiescent power at typ is 48.1 mW, 1.9 mW under the specification's 50 mW, and twelve scratch mismatch samples spread it from 44.2 to 52.4 mW; the row judges the nominal corner, which is met, and no power has been taken out yet |
