@@ -8,10 +8,15 @@ rbond bond vcc 0.2
 iref iref 0 dc 100u
 rref iref 0 1meg
 
+* ENABLE
+* held high by the control's 1.2 V level through its 1 kohm
+ven enable 0 1.2
+ren enable en 1k
+
 * NO DRIVE
 rsrc rfin 0 50
 rload rfout 0 50
-xdut rfin rfout vcc iref 0 ricker_tx
+xdut rfin rfout vcc iref en 0 ricker_tx
 
 * IDLE VALUES
 * An operating point that fails becomes a transient one without a word, so the values are

@@ -8,13 +8,18 @@ rbond bond vcc 0.2
 iref iref 0 dc 100u
 rref iref 0 1meg
 
+* ENABLE
+* held high by the control's 1.2 V level through its 1 kohm
+ven enable 0 1.2
+ren enable en 1k
+
 * DRIVE
 * 11.25 mV peak EMF behind 50 ohm is -35 dBm available, ramped over 100 ps
 venv env 0 pwl(0 0 100p 11.25m)
 bdrive src 0 v = v(env) * sin(2 * 3.14159265358979 * 61.5e9 * time)
 rsrc src rfin 50
 rload rfout 0 50
-xdut rfin rfout vcc iref 0 ricker_tx
+xdut rfin rfout vcc iref en 0 ricker_tx
 
 .control
 set num_threads=1

@@ -31,8 +31,8 @@ rsupply supplydamp 0 10
 * array's collector current is probed on the array side of the collector wiring.
 iref vcc ib dc ${iref}
 xwireb bmatch b loadpull_wire_b
-xout b arr ib coregnd pa_output
-xwiregnd coregnd 0 loadpull_wire_gnd
+xout b arr ib corevss pa_output
+xwirevss corevss 0 loadpull_wire_vss
 vprobearr arr arrwire dc 0
 xwirec arrwire c loadpull_wire_c
 

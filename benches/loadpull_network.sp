@@ -8,12 +8,12 @@ ${supply}
 * SUPPLY FOR EACH COPY
 * Bond wire and pad, with the point bench's damped bypass, so that each copy sees the
 * supply of the point bench and no copy couples into another.
-.subckt loadpull_supply vcc gnd
-vsupply supply gnd {vdd}
+.subckt loadpull_supply vcc vss
+vsupply supply vss {vdd}
 lbond supply pad 0.5n
 rbond pad vcc 0.2
 csupply vcc damp 4p
-rsupply damp gnd 10
+rsupply damp vss 10
 .ends loadpull_supply
 
 ${body}

@@ -8,12 +8,17 @@ rbond bond vcc 0.2
 iref iref 0 dc 100u
 rref iref 0 1meg
 
+* ENABLE
+* held high by the control's 1.2 V level through its 1 kohm
+ven enable 0 1.2
+ren enable en 1k
+
 * PORTS
 vport1 emf1 0 dc 0 ac 1
 rport1 emf1 p1 50
 vport2 emf2 0 dc 0 ac 0
 rport2 emf2 p2 50
-xdut p1 p2 vcc iref 0 ricker_tx
+xdut p1 p2 vcc iref en 0 ricker_tx
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt pa_bias iref ib_pre ib_drv ib_out vcc gnd
+.subckt pa_bias iref en ib_pre ib_drv ib_out vcc vss
 
 * MIRROR INPUT
 * The input drain is held one resistor drop above the gate, near the middle of the 0.18 to
@@ -6,7 +6,7 @@
 * L of 2 um holds the mirror error at slow_cold under 3%.
 xmin drain iref supply supply sg13_lv_pmos w=320u l=2u ng=32
 + as=64.8p ad=60.8p ps=359.6u pd=332.1u   ; 100 uA, one tenth of an output
-xrshift drain iref gnd rppd w=0.5u l=2.8u   ; 1.55 kohm, 0.16 V level shift at 100 uA
+xrshift drain iref vss rppd w=0.5u l=2.8u   ; 1.55 kohm, 0.16 V level shift at 100 uA
 
 * GATE BYPASS
 * The gate node settles slowly after iref turns on, set by the gate area of thirty-one units
@@ -25,7 +25,7 @@ xmout ib_out iref supply supply sg13_lv_pmos w=400u l=2u ng=40 m=8
 * The drain junctions of the wide output devices couple their rail into the reference
 * nodes. Fed straight from vcc, the output stage's supply ripple reached the pre-driver
 * base that way and closed a loop near 25 GHz, so the mirror has its own filtered rail.
-xrfilter vcc supply gnd rsil w=20u l=10u   ; 3.9 ohm, 12 mV at 3.1 mA
-xcfilter supply gnd cap_cmim w=50u l=50u   ; 3.8 pF, corner near 6 GHz
+xrfilter vcc supply vss rsil w=20u l=10u   ; 3.9 ohm, 12 mV at 3.1 mA
+xcfilter supply vss cap_cmim w=50u l=50u   ; 3.8 pF, corner near 6 GHz
 
 .ends pa_bias

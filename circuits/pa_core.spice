@@ -1,4 +1,4 @@
-.subckt pa_core drv_b drv_c out_b out_c ib_drv ib_out gnd
-xdriver drv_b drv_c ib_drv gnd pa_driver
-xoutput out_b out_c ib_out gnd pa_output
+.subckt pa_core drv_b drv_c out_b out_c ib_drv ib_out vss
+xdriver drv_b drv_c ib_drv vss pa_driver
+xoutput out_b out_c ib_out vss pa_output
 .ends pa_core

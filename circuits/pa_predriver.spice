@@ -1,21 +1,21 @@
-.subckt pa_predriver b c ib gnd
+.subckt pa_predriver b c ib vss
 
 * STAGE
-xq1 c b gnd gnd npn13G2 Nx=4   ; 2 mA a unit at the reference density
-xq2 c b gnd gnd npn13G2 Nx=4
+xq1 c b vss vss npn13G2 Nx=4   ; 2 mA a unit at the reference density
+xq2 c b vss vss npn13G2 Nx=4
 
 * REFERENCE
-xqref ib bref gnd gnd npn13G2 Nx=2   ; 1 mA at 0.5 mA an emitter, ratio 1:4
-xrref ib bref gnd rppd w=1u l=1.83u  ; 4 x R_B, so both base drops are equal
-xcref ib gnd cap_cmim w=30u l=30u   ; 1.35 pF, 2 ohm at 61.5 GHz
+xqref ib bref vss vss npn13G2 Nx=2   ; 1 mA at 0.5 mA an emitter, ratio 1:4
+xrref ib bref vss rppd w=1u l=1.83u  ; 4 x R_B, so both base drops are equal
+xcref ib vss cap_cmim w=30u l=30u   ; 1.35 pF, 2 ohm at 61.5 GHz
 
 * BASE FEED
 * R_B loads the pre-driver's input enough to keep its resistance positive near 45 GHz when
 * fast transistors meet typical or slow capacitors.
-xrb ib b gnd rppd w=2u l=0.78u   ; R_B = 135 ohm
+xrb ib b vss rppd w=2u l=0.78u   ; R_B = 135 ohm
 
 * WIRE LOADS
-xcwb b gnd cparasitic c=3f   ; about 30 um of feed from the input match
-xcwc c gnd cparasitic c=4f   ; collector strap and feed to the interstage choke
+xcwb b vss cparasitic c=3f   ; about 30 um of feed from the input match
+xcwc c vss cparasitic c=4f   ; collector strap and feed to the interstage choke
 
 .ends pa_predriver

@@ -1,15 +1,15 @@
-.subckt ricker_tx rfin rfout vcc iref gnd
+.subckt ricker_tx rfin rfout vcc iref en vss
 
 * BIAS
-xbias iref ib_pre ib_drv ib_out vcc gnd pa_bias
+xbias iref en ib_pre ib_drv ib_out vcc vss pa_bias
 
 * SIGNAL PATH
-xmatch_in rfin pre_b gnd pa_match_in
-xpredriver pre_b pre_c ib_pre gnd pa_predriver
-xmatch_12 pre_c drv_b vcc gnd pa_match_12
-xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out gnd pa_core
-xmatch_23 drv_c out_b vcc gnd pa_match_23
-xmatch_out out_c rfout vcc gnd pa_match_out
+xmatch_in rfin pre_b vss pa_match_in
+xpredriver pre_b pre_c ib_pre vss pa_predriver
+xmatch_12 pre_c drv_b vcc vss pa_match_12
+xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out vss pa_core
+xmatch_23 drv_c out_b vcc vss pa_match_23
+xmatch_out out_c rfout vcc vss pa_match_out
 
 * CORE WIRING
 * A capacitance-only extraction of the drawn core holds no inductance, so the wiring

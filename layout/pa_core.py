@@ -10,17 +10,17 @@ DRV_UNITS = 8                # npn13G2 units of the driver stage, in parallel (t
 DRV_NX = 4                   # emitters a driver unit
 DRV_REF_NX = 2               # driver reference transistor
 DRV_REF_RB = (1.0, 5.92)     # rppd, driver reference base resistor (ib to bref)
-DRV_REF_C = (30.0, 30.0)     # cmim, driver reference bypass (ib to gnd)
+DRV_REF_C = (30.0, 30.0)     # cmim, driver reference bypass (ib to vss)
 DRV_RB = (2.0, 0.5)          # rppd, driver base feed R_B (ib to b)
 
 OUT_COLS = 4                 # output units a row; two rows, so 2 * OUT_COLS units (even: ABBA over BAAB)
 OUT_NX = 4                   # emitters an output unit
-OUT_BALLAST = (16.0, 1.0)    # rsil, emitter ballast of each unit (e to gnd)
-OUT_BYPASS = (17.5, 17.5)    # cmim, bypass of each ballast (e to gnd)
+OUT_BALLAST = (16.0, 1.0)    # rsil, emitter ballast of each unit (e to vss)
+OUT_BYPASS = (17.5, 17.5)    # cmim, bypass of each ballast (e to vss)
 OUT_REF_NX = 2               # output reference transistor
 OUT_REF_BALLAST = (8.0, 1.0) # rsil, reference emitter ballast
 OUT_REF_RB = (1.0, 2.82)     # rppd, reference base resistor (ib to refb)
-OUT_REF_C = (26.0, 26.0)     # cmim, output reference bypass (ib to gnd)
+OUT_REF_C = (26.0, 26.0)     # cmim, output reference bypass (ib to vss)
 OUT_RB = (4.0, 0.5)          # rppd, output base feed R_B (ib to b)
 
 # FLOORPLAN (um)
@@ -310,7 +310,7 @@ y_top_d = Y1 - gb_d.bottom + nm(1.0)
 G.box("TM2", Box(x_mid_d - nm(TAP_W) // 2, trunk_d.top - 10, x_mid_d + nm(TAP_W) // 2, y_top_d))
 G.label("drv_c", "TM2", x_mid_d, y_top_d - 500)
 
-# driver reference, after the lower row: R_B (b to ib), the reference transistor (ib, bref, gnd), its base resistor
+# driver reference, after the lower row: R_B (b to ib), the reference transistor (ib, bref, vss), its base resistor
 f = Frame(0, Y0)
 drb_y = Bd.top - drb_low.top                         # R_B's lower end on the base bus
 f.place(r_drb, drb_x, drb_y)
@@ -451,8 +451,8 @@ G.cuts("M3", "M4", Box(obar.left, YC - nm(OUT_FEED_W) // 2, obar.right, YC + nm(
 G.label("out_b", "M4", x_mid, y_bottom + 300)
 for b in (gnd_left, gnd_right):
     G.box("M5", Box(b.left, Y0 + gb_o.bottom, b.right, Y1 - gb_o.bottom))
-G.label("gnd", "M5", x_mid, Y0 + gb_o.bottom + nm(GND_W) // 2)          # ground ties: the middle of each outer bar
-G.label("gnd", "M5", x_mid - nm(CHANNEL), Y1 - gb_o.bottom - nm(GND_W) // 2)
+G.label("vss", "M5", x_mid, Y0 + gb_o.bottom + nm(GND_W) // 2)          # ground ties: the middle of each outer bar
+G.label("vss", "M5", x_mid - nm(CHANNEL), Y1 - gb_o.bottom - nm(GND_W) // 2)
 
 # collector trunk and out_c, from the trunk's centre up through the channel
 trunk_o = collector_trunk(out_x[0] + C.left, out_x[-1] + C.right, [(x + C.left, x + C.right) for x in out_x])
@@ -519,7 +519,7 @@ if cap_o.left + oref_tm1.left - trunk_o.right < TM1_SPACE:
 G.box("M5", Box(gnd_right.left, Y1 - gb_o.top, cap_o.right, Y1 - gb_o.bottom))
 G.box("M5", Box(cap_o.right - nm(GND_W), min(Y1 - gb_o.top, cap_o.top - nm(1.0)), cap_o.right, max(Y1 - gb_o.bottom, cap_o.bottom + nm(1.0))))
 
-G.label("gnd", "TM1", x_mid_d, Y0 + gb_d.center().y)      # where the level above ties the driver's ground
+G.label("vss", "TM1", x_mid_d, Y0 + gb_d.center().y)      # where the level above ties the driver's ground
 
 os.makedirs(os.path.dirname(OUT_FILE), exist_ok=True)
 ly.write(OUT_FILE)
@@ -548,9 +548,9 @@ WIRES = [
     ("drv_b", "base bus, bar to outer unit", "M1M2", drv_x[-1] + (Bd.left + Bd.right) // 2 - x_bar, BUS_W, 2),
     ("drv_c", "tap leg", "TM2", y_top_d - 500 - trunk_d.top, TAP_W, 1),
     ("drv_c", "trunk, centre to outer pillar", "TM1TM2", x_mid_d - (drv_x[0] + (Cd.left + Cd.right) // 2), trunk_d.height() * um, 2),
-    ("gnd", "array's lower bar, port to outer unit", "M5", x_mid - (out_x[0] + xe), gb_o.height() * um, 2),
-    ("gnd", "array's end bars, lower to upper bar", "M5", Y1 - Y0 - 2 * gb_o.center().y, gnd_left.width() * um, 2),
-    ("gnd", "driver's emitter to its bar", "TM1", -gb_d.center().y, (Ed.right - Ed.left) * um, 1),
+    ("vss", "array's lower bar, port to outer unit", "M5", x_mid - (out_x[0] + xe), gb_o.height() * um, 2),
+    ("vss", "array's end bars, lower to upper bar", "M5", Y1 - Y0 - 2 * gb_o.center().y, gnd_left.width() * um, 2),
+    ("vss", "driver's emitter to its bar", "TM1", -gb_d.center().y, (Ed.right - Ed.left) * um, 1),
     ("emitter", "bypass feed, landing to the plate", "TM1", EMIT_TM1_TOP - 400 - cap_tm1.top, (cap_tm1.right - cap_tm1.left) * um, 1),
 ]
 

@@ -23,10 +23,13 @@ rbond bond vcc 0.2
 * bias reference current, 1 Mohm source impedance
 iref iref 0 dc 100u
 rref iref 0 1meg
+* enable held high through the control's 1 kohm
+ven enable 0 1.2
+ren enable en 1k
 * 50 ohm source and load
 rsrc src rfin 50
 rload rfout 0 50
-xdut rfin rfout vcc iref 0 ricker_tx
+xdut rfin rfout vcc iref en 0 ricker_tx
 """
 
 # The default reltol of 1e-3 lets the rectified bias current drift and moves the gain near

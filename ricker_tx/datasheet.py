@@ -50,7 +50,8 @@ PINS = {
     "rfout": ("output", "RF output into a 50 ohm load"),
     "vcc": ("supply", "1.2 V nominal"),
     "iref": ("bias", "a 100 uA reference current is sunk from this pin to ground"),
-    "gnd": ("ground", "ground and substrate"),
+    "en": ("control", "1.2 V CMOS enable, high for on"),
+    "vss": ("ground", "ground and substrate"),
 }
 
 # Model parameters: symbol and unit; amplitudes are peak volts across 50 ohm

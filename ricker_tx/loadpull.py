@@ -230,15 +230,15 @@ def core_wiring(top_text, core_text):
 
     The collector wiring is the instance named xwire_out_c, and it must join pa_core's out_c
     net to pa_match_out's c net. The base wiring joins pa_match_23's b net to pa_core's
-    out_b net, and the ground wiring pa_core's gnd net to gnd; each is the one two-terminal
+    out_b net, and the ground wiring pa_core's vss net to vss; each is the one two-terminal
     element between the two nets, or a short where the nets are one. Returns a dict with 'c'
-    (array side first), 'b' (match side first) and 'gnd' (core side first), each an element
+    (array side first), 'b' (match side first) and 'vss' (core side first), each an element
     description for wiring_element, or None for a short.
     """
     core_ports, _ = _subckt(core_text, "pa_core")
     top_ports, body = _subckt(top_text, "ricker_tx")
-    if "gnd" not in top_ports:
-        raise LoadPullError(f"ricker_tx in {TOP} has no gnd port")
+    if "vss" not in top_ports:
+        raise LoadPullError(f"ricker_tx in {TOP} has no vss port")
     elements = [line.split() for line in body if not line.startswith(".")]
 
     def single_of_cell(cell):
@@ -251,7 +251,7 @@ def core_wiring(top_text, core_text):
     core_nets = dict(zip(core_ports, single_of_cell("pa_core")))
     match_out = single_of_cell("pa_match_out")
     match_23 = single_of_cell("pa_match_23")
-    for port in ("out_b", "out_c", "gnd"):
+    for port in ("out_b", "out_c", "vss"):
         if port not in core_nets:
             raise LoadPullError(f"pa_core in {CORE} has no port {port}")
 
@@ -286,7 +286,7 @@ def core_wiring(top_text, core_text):
     wiring["c"] = oriented(named[0], core_nets["out_c"], match_out[0], "xwire_out_c")
 
     for key, first, second in (("b", match_23[1], core_nets["out_b"]),
-                               ("gnd", core_nets["gnd"], "gnd")):
+                               ("vss", core_nets["vss"], "vss")):
         if first == second:
             wiring[key] = None
             continue
@@ -319,7 +319,7 @@ class Feed:
     def element(self):
         if self.length is None:
             return "vfeed vcc cold dc 0"
-        return f"xrfeed vcc cold gnd rppd w={RPPD_W:.6g} l={self.length:.6g}"
+        return f"xrfeed vcc cold vss rppd w={RPPD_W:.6g} l={self.length:.6g}"
 
 
 def feeds(labels=None):
@@ -688,7 +688,7 @@ class Bench:
         path.write_text(self.parts.substitute(
             wire_c=wiring_element(self.wiring["c"], "arr", "c"),
             wire_b=wiring_element(self.wiring["b"], "match", "core"),
-            wire_gnd=wiring_element(self.wiring["gnd"], "core", "gnd"),
+            wire_vss=wiring_element(self.wiring["vss"], "core", "vss"),
             feed=feed.element(), bypass_w=f"{BYPASS_W:.6g}", bypass_l=f"{BYPASS_L:.6g}",
             choke_l=f"{CHOKE_L:.6g}", damp_r=f"{DAMP_OHM:.6g}",
             branch1_l=f"{BRANCH_L[1]:.6g}", branch2_l=f"{BRANCH_L[2]:.6g}",
@@ -905,7 +905,9 @@ def mirror_current(bench, feed, parts):
         "xsupplybias vcc 0 loadpull_supply",
         f"iref iref 0 dc {MIRROR_IREF:g}",
         "rref iref 0 1meg",
-        "xbias iref ibpre ibdrv ibout vcc 0 pa_bias",
+        "ven enable 0 1.2",
+        "ren enable en 1k",
+        "xbias iref en ibpre ibdrv ibout vcc 0 pa_bias",
         f"vpre ibpre 0 dc {OTHER_REFERENCES_V:g}",
         f"vdrv ibdrv 0 dc {OTHER_REFERENCES_V:g}",
         "vmeas ibout ib dc 0",

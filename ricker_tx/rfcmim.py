@@ -16,7 +16,7 @@ RF_CAPACITORS = {
     "pa_match_out": ["xcshunt", "xcblock", "xtrapc"],
     "pa_output": [r"xc[ab]\d+"],
 }
-BULK = "gnd"
+BULK = "vss"
 FEED = 2e-6  # the model's default feed width
 FEED_MARGIN = 1.2e-6  # the feed must be this much narrower than the plate
 PLATE_RANGE = (7e-6, 75e-6)  # the model's stated range of w and l

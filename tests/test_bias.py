@@ -6,10 +6,10 @@ from ricker_tx import bias, rawfile
 from ricker_tx.bias import BiasError
 
 MIRROR = """
-.subckt pa_bias iref ib_pre ib_drv ib_out vcc gnd
+.subckt pa_bias iref en ib_pre ib_drv ib_out vcc vss
 xmin drain iref supply supply sg13_lv_pmos w=240u l=1.5u ng=24
 + as=48.6p ad=45.6p ps=269.7u pd=249.1u   ; one fifth of an output
-xrshift drain iref gnd rppd w=0.5u l=2.8u
+xrshift drain iref vss rppd w=0.5u l=2.8u
 xmpre ib_pre iref supply supply sg13_lv_pmos w=240u l=1.5u ng=24 m=10
 xmdrv ib_drv iref supply supply sg13_lv_pmos w=240u l=1.5u ng=24 m=10
 * a comment line

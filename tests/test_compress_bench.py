@@ -11,9 +11,11 @@ HARNESS_LINES = [
     "rbond bond vcc 0.2",
     "iref iref 0 dc 100u",
     "rref iref 0 1meg",
+    "ven enable 0 1.2",
+    "ren enable en 1k",
     "rsrc src rfin 50",
     "rload rfout 0 50",
-    "xdut rfin rfout vcc iref 0 ricker_tx",
+    "xdut rfin rfout vcc iref en 0 ricker_tx",
 ]
 
 
@@ -198,7 +200,7 @@ def bench_environment(monkeypatch, tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     top = tmp_path / "top.spice"
-    top.write_text(".subckt ricker_tx rfin rfout vcc iref gnd\n"
+    top.write_text(".subckt ricker_tx rfin rfout vcc iref en vss\n"
                    "xwire_out_c core_out_c out_c ind_q15 l=18p\n.ends ricker_tx\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))

@@ -180,14 +180,14 @@ def test_grid_covers_4_to_16_ohm():
 
 # CORE WIRING
 
-CORE = ".subckt pa_core drv_b drv_c out_b out_c ib_drv ib_out gnd\n.ends pa_core\n"
-TOP = """.subckt ricker_tx rfin rfout vcc iref gnd
-xmatch_23 drv_c out_b vcc gnd pa_match_23
-xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out core_gnd pa_core
-xmatch_out out_c rfout vcc gnd pa_match_out
+CORE = ".subckt pa_core drv_b drv_c out_b out_c ib_drv ib_out vss\n.ends pa_core\n"
+TOP = """.subckt ricker_tx rfin rfout vcc iref vss
+xmatch_23 drv_c out_b vcc vss pa_match_23
+xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out core_vss pa_core
+xmatch_out out_c rfout vcc vss pa_match_out
 xwire_out_b out_b core_out_b ind_q15 l=5p        ; base
 {collector}
-xwire_gnd core_gnd gnd ind_q15 l=2p
+xwire_vss core_vss vss ind_q15 l=2p
 .ends ricker_tx
 """
 
@@ -200,18 +200,18 @@ def test_wiring_is_taken_by_name_with_its_orientation():
                                   CORE)
     assert loadpull.wiring_element(turned["c"], "arr", "c") == "xw c arr ind_q15 l=18p"
     assert loadpull.wiring_element(wiring["b"], "match", "core") == "xw match core ind_q15 l=5p"
-    assert loadpull.wiring_element(wiring["gnd"], "core", "gnd") == "xw core gnd ind_q15 l=2p"
+    assert loadpull.wiring_element(wiring["vss"], "core", "vss") == "xw core vss ind_q15 l=2p"
 
 
 def test_ground_wiring_may_be_absent_or_a_plain_element():
     top = TOP.format(collector="xwire_out_c core_out_c out_c ind_q15 l=18p")
-    short = top.replace("ib_out core_gnd pa_core", "ib_out gnd pa_core").replace(
-        "xwire_gnd core_gnd gnd ind_q15 l=2p\n", "")
-    assert loadpull.wiring_element(loadpull.core_wiring(short, CORE)["gnd"], "core", "gnd") \
-        == "vw core gnd dc 0"
-    plain = top.replace("xwire_gnd core_gnd gnd ind_q15 l=2p", "lvias gnd core_gnd 2p")
-    assert loadpull.wiring_element(loadpull.core_wiring(plain, CORE)["gnd"], "core", "gnd") \
-        == "lw gnd core 2p"
+    short = top.replace("ib_out core_vss pa_core", "ib_out vss pa_core").replace(
+        "xwire_vss core_vss vss ind_q15 l=2p\n", "")
+    assert loadpull.wiring_element(loadpull.core_wiring(short, CORE)["vss"], "core", "vss") \
+        == "vw core vss dc 0"
+    plain = top.replace("xwire_vss core_vss vss ind_q15 l=2p", "lvias vss core_vss 2p")
+    assert loadpull.wiring_element(loadpull.core_wiring(plain, CORE)["vss"], "core", "vss") \
+        == "lw vss core 2p"
 
 
 @pytest.mark.parametrize("collector", [

@@ -3,10 +3,10 @@ import pytest
 from ricker_tx import rfcmim
 from ricker_tx.rfcmim import SubstitutionError
 
-MATCH = """.subckt pa_match_12 c b vcc gnd
-xcbig damp gnd cap_cmim w=51.6u l=51.6u        ; 4 pF
+MATCH = """.subckt pa_match_12 c b vcc vss
+xcbig damp vss cap_cmim w=51.6u l=51.6u        ; 4 pF
 xcblock c mid cap_cmim w=7.60u l=7.60u         ; 88 fF DC block
-xcshunt mid gnd cap_cmim w=2.97u l=2.97u       ; 14 fF
+xcshunt mid vss cap_cmim w=2.97u l=2.97u       ; 14 fF
 xlseries mid b ind_q15 l=43.5p
 .ends pa_match_12
 """
@@ -16,10 +16,10 @@ def lines_of(text):
     return {line.split()[0]: line for line in text.splitlines() if line.startswith("x")}
 
 
-def test_listed_capacitors_become_rfcmim_on_gnd():
+def test_listed_capacitors_become_rfcmim_on_vss():
     text, notes = rfcmim.substitute(MATCH, "pa_match_12", ["xcblock", "xcshunt"])
     lines = lines_of(text)
-    assert lines["xcblock"].split()[:6] == ["xcblock", "c", "mid", "gnd", "cap_rfcmim", "w=7.60u"]
+    assert lines["xcblock"].split()[:6] == ["xcblock", "c", "mid", "vss", "cap_rfcmim", "w=7.60u"]
     assert lines["xcblock"].endswith("; 88 fF DC block")
     assert lines["xcbig"] == MATCH.splitlines()[1]
     assert lines["xlseries"] == MATCH.splitlines()[4]
@@ -45,19 +45,19 @@ def test_renamed_capacitor_fails():
         rfcmim.substitute(MATCH, "pa_match_12", ["xcblock", "xcseries"])
 
 
-def test_cell_without_gnd_port_fails():
-    with pytest.raises(SubstitutionError, match="gnd"):
-        rfcmim.substitute(MATCH.replace(" gnd\n", " vss\n", 1), "pa_match_12", ["xcblock"])
+def test_cell_without_vss_port_fails():
+    with pytest.raises(SubstitutionError, match="vss"):
+        rfcmim.substitute(MATCH.replace(" vss\n", " sub\n", 1), "pa_match_12", ["xcblock"])
 
 
 def test_write_copies_every_circuit(tmp_path):
     circuits = tmp_path / "circuits"
     circuits.mkdir()
     for cell in rfcmim.RF_CAPACITORS:
-        body = "\n".join(f"{name} a gnd cap_cmim w=10u l=10u"
+        body = "\n".join(f"{name} a vss cap_cmim w=10u l=10u"
                          for name in ("xcshunt", "xcblock", "xtrapc", "xca1", "xcb1"))
-        (circuits / f"{cell}.spice").write_text(f".subckt {cell} a gnd\n{body}\n.ends {cell}\n")
-    (circuits / "pa_bias.spice").write_text(".subckt pa_bias a gnd\nxcgate a gnd cap_cmim w=20u l=20u\n.ends pa_bias\n")
+        (circuits / f"{cell}.spice").write_text(f".subckt {cell} a vss\n{body}\n.ends {cell}\n")
+    (circuits / "pa_bias.spice").write_text(".subckt pa_bias a vss\nxcgate a vss cap_cmim w=20u l=20u\n.ends pa_bias\n")
     rfcmim.write(circuits, tmp_path / "out")
     assert (tmp_path / "out" / "pa_bias.spice").read_text() == (circuits / "pa_bias.spice").read_text()
     output = lines_of((tmp_path / "out" / "pa_output.spice").read_text())
