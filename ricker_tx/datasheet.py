@@ -679,9 +679,9 @@ def gather(inputs):
         raise DatasheetError(f"{run}: no such run folder; run signoff run signoff/ricker_tx.toml first")
     corners = read_corners(inputs.limits_path)
     try:
-        spec = limits(inputs.limits_path)
-    except KeyError as error:
-        raise DatasheetError(f"{inputs.limits_path}: no [[spec]] rows") from error
+        spec = limits(inputs.limits_path, inputs.config_path)
+    except (KeyError, ValueError) as error:
+        raise DatasheetError(str(error)) from error
     cells = read_values(run / "spec" / "values.csv", spec, corners)
     report, written = read_report(run)
     models = {corner: read_model(run, corner, corners[corner]["vdd"]) for corner in corners}

@@ -16,10 +16,19 @@ COMPRESS_FIGURES = {
 }
 
 
-def limits(path):
+def limits(*paths):
+    """Rows of the locked limits, then the configuration's own rows, by name."""
     import tomllib
-    rows = tomllib.loads(Path(path).read_text())["spec"]
-    return {row["name"]: row for row in rows}
+    rows = {}
+    for index, path in enumerate(paths):
+        found = tomllib.loads(Path(path).read_text()).get("spec")
+        if found is None and index == 0:
+            raise KeyError(f"{path} has no [[spec]] rows")
+        for row in found or []:
+            if row["name"] in rows:
+                raise ValueError(f"{path}: row {row['name']} is already in {paths[0]}")
+            rows[row["name"]] = row
+    return rows
 
 
 def bound(row):
@@ -32,8 +41,8 @@ def bound(row):
     return " ".join(parts) + (f" {unit}" if unit else "")
 
 
-def table(values_path, limits_path):
-    spec = limits(limits_path)
+def table(values_path, limits_path, config_path=None):
+    spec = limits(limits_path, *([config_path] if config_path else []))
     cells = {}
     netlists = set()
     with open(values_path, newline="") as handle:
@@ -98,8 +107,9 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     values = argv[0] if argv else "build/signoff/ricker_tx/spec/values.csv"
     lock = argv[1] if len(argv) > 1 else "signoff/ricker_tx.limits.toml"
+    config = argv[2] if len(argv) > 2 else "signoff/ricker_tx.toml"
     try:
-        text, netlists = table(values, lock)
+        text, netlists = table(values, lock, config)
     except (OSError, KeyError, ValueError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -82,3 +82,33 @@ def test_no_compress_run_fails(tmp_path):
     (tmp_path / "compress").mkdir()
     with pytest.raises(ValueError):
         results_table.compress_figures(tmp_path / "compress")
+
+
+# OWN ROWS OF THE CONFIGURATION
+
+OWN = """
+include = "limits.toml"
+
+[[spec]]
+name = "pd_current"
+figure = "powerdown.vcc_current_ua"
+max = 10
+unit = "uA"
+"""
+
+
+def test_own_rows_follow_the_locked_ones(tmp_path):
+    values, limits = write(tmp_path, ["gain,typ,20.5,dB,schematic", "pd_current,typ,0.8,uA,schematic"])
+    config = tmp_path / "config.toml"
+    config.write_text(OWN)
+    text, _ = results_table.table(values, limits, config)
+    lines = text.splitlines()
+    assert lines[2].startswith("| gain |") and lines[4].startswith("| pd_current | at most 10 uA | 0.8 |")
+
+
+def test_own_row_with_a_locked_name_fails(tmp_path):
+    values, limits = write(tmp_path, ["gain,typ,20.5,dB,schematic"])
+    config = tmp_path / "config.toml"
+    config.write_text(OWN.replace('"pd_current"', '"gain"'))
+    with pytest.raises(ValueError, match="gain"):
+        results_table.table(values, limits, config)
