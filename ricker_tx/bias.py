@@ -69,7 +69,8 @@ def subcircuit_lines(netlist, name):
 def mirror_units(netlist):
     """Input units of each mirror output, as output stage to (instance, units)."""
     devices = []
-    for line in subcircuit_lines(netlist, MIRROR_CELL):
+    lines = subcircuit_lines(netlist, MIRROR_CELL)
+    for line in lines:
         words = line.split()
         positional = [word for word in words[1:] if "=" not in word]
         if len(positional) < 2 or "pmos" not in positional[-1].lower():
@@ -80,7 +81,7 @@ def mirror_units(netlist):
         except KeyError as error:
             raise BiasError(f"{words[0]} has no {error.args[0]}") from error
         size *= spice_number(parameters.get("m", "1"))
-        devices.append((words[0].lower(), positional[0].lower(), size))
+        devices.append((words[0].lower(), positional[0].lower(), size, positional[1].lower()))
 
     outputs = {}
     for stage in STAGES:
@@ -88,11 +89,29 @@ def mirror_units(netlist):
         if len(driving) != 1:
             raise BiasError(f"{len(driving)} mirror devices drive ib_{stage}, one is expected")
         outputs[stage] = driving[0]
-    inputs = [device for device in devices if device not in outputs.values()]
+    gates = {device[3] for device in outputs.values()}
+    if len(gates) != 1:
+        raise BiasError(f"the mirror outputs have {len(gates)} gate nets, one is expected")
+
+    # Enable switches, buffers and the wake-up probe are PMOS too. The input is the device on
+    # the outputs' gate whose drain is tied back to that gate, directly or through its level shift.
+    gate = gates.pop()
+    inputs = [device for device in devices if device not in outputs.values() and device[3] == gate
+              and (device[1] == gate or _joined(lines, device[0], device[1], gate))]
     if len(inputs) != 1:
         raise BiasError(f"{len(inputs)} mirror input devices found, one is expected")
     unit = inputs[0][2]
-    return {stage: (instance, size / unit) for stage, (instance, _, size) in outputs.items()}
+    return {stage: (instance, size / unit) for stage, (instance, _, size, _) in outputs.items()}
+
+
+def _joined(lines, instance, first, second):
+    """Whether an element other than instance connects nets first and second."""
+    for line in lines:
+        words = line.lower().split()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0] != instance and first in nodes and second in nodes:
+            return True
+    return False
 
 
 # RAW FILE

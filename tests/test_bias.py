@@ -61,6 +61,20 @@ def test_mirror_units_from_geometry():
     assert bias.mirror_units(MIRROR) == {stage: pytest.approx(units) for stage, units in UNITS.items()}
 
 
+def test_enable_switches_and_probe_are_not_mirror_inputs():
+    switched = MIRROR.replace(".ends pa_bias", """xpullup iref enon supply supply sg13_lv_pmos w=8u l=0.13u
+xbufp enon enb supply supply sg13_lv_pmos w=2u l=0.13u
+xprobe sense iref supply supply sg13_lv_pmos w=60u l=1.5u ng=6
+xrsense sense vss vss rppd w=0.5u l=100u
+.ends pa_bias""")
+    assert bias.mirror_units(switched) == {stage: pytest.approx(units) for stage, units in UNITS.items()}
+
+
+def test_mirror_without_its_level_shift_fails():
+    with pytest.raises(BiasError, match="0 mirror input"):
+        bias.mirror_units("\n".join(line for line in MIRROR.splitlines() if not line.startswith("xrshift")))
+
+
 def test_mirror_with_a_missing_output_fails():
     with pytest.raises(BiasError, match="ib_drv"):
         bias.mirror_units("\n".join(line for line in MIRROR.splitlines() if not line.startswith("xmdrv")))
