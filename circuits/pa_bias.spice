@@ -11,8 +11,8 @@ xmin drain iref supply supply sg13_lv_pmos w=144u l=0.9u ng=16
 xrshift drain iref vss rppd w=0.5u l=3.3u   ; 1.83 kohm, 0.18 V level shift at 100 uA
 
 * GATE BYPASS
-* The gate line carries about 35 pF of gate area, which IREF alone would take about 200 ns
-* to bring within 2% of its level.
+* The gate line carries about 35 pF of gate area. IREF alone brings the outputs within 2% in
+* 160 to 180 ns, so the wake-up boost below slews it first.
 xcgate iref supply cap_cmim w=20u l=20u   ; 0.6 pF to the source rail, holds Vsg against ripple
 
 * OUTPUTS
