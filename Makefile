@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: venv test layout layout-png signoff check sparams stability function quiescent compress \
+.PHONY: venv test layout layout-png signoff check sparams stability function quiescent compress pd_current wake isolation \
         model twotone datasheet loadpull crossings rfcmim clean
 
 venv: $(VENV)/.installed
@@ -42,7 +42,7 @@ signoff: venv layout
 check: test signoff
 
 # ONE BENCH AT THE TYPICAL CORNER
-stability function quiescent compress: venv layout
+stability function quiescent compress pd_current wake isolation: venv layout
 	signoff sim signoff/ricker_tx.toml $@ --corner typ
 
 model: venv layout

@@ -8,7 +8,8 @@ sg13_lv PMOS mirror of a 100 uA bench reference. The output array is fed through
 resistor whose drop grows with the rectified current, and the output network presents it about
 12 + j6 ohm, near a load that a transient load pull chose. The driver and output stages with
 their references form pa_core, which is drawn, checked and extracted. All circuits are
-hand-written SPICE run in ngspice 45.
+hand-written SPICE run in ngspice 45. An `en` input, high for on, switches the whole amplifier
+off from pa_bias and wakes it within about 120 ns (see the notes "Power-down mode").
 
 ```
  rfin - match_in - predriver - match_12 - driver - match_23 - output - match_out - rfout
@@ -182,7 +183,7 @@ open items:
 
 `.ci/run` installs the system packages and calls `make check`.
 
-While designing, one bench runs at the typical corner with `make sparams` (or `stability`,
+While designing, one bench runs at the typical corner with `make sparams` (or `stability`, `pd_current`, `wake`, `isolation`,
 `function`, `quiescent`, `compress`, `model`). `make sparams` also leaves the typical two-port as
 `build/ricker_tx_typ.s2p`. `make layout` draws the core and `make layout-png` redraws its
 picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run outside CI.
@@ -211,11 +212,15 @@ picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run
 | quiescent | deck | 20 ns transient with no drive | 3.1 s | 30 s |
 | compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 342 to 492 s | 180 s |
 | model | command | staircase sweeps at vdd and vdd ± 5%, the model's fit, EVM and OIP3, `ricker_tx.model_bench` | 199 s | about 360 s |
+| pd_current | deck and post | 300 ns transient with en low and IREF off, `ricker_tx.power_down pd` | 1.9 s | none |
+| wake | deck and post | 850 ns transient without drive over one en cycle, `ricker_tx.power_down wake` | 99 s | none |
+| isolation | deck and post | two AC runs from 58 to 65 GHz with en low, `ricker_tx.power_down isolation` | 1.9 s | none |
+| mode_peak | deck and post | 165 ns transient over one en cycle at the input P1dB drive, fast_cold at 1.32 V only, `ricker_tx.power_down mode` | 419 s at fast_cold | none |
 | twotone | command, `make twotone` only | the model bench's sweeps and fit, then two tones through the transistors, `ricker_tx.twotone_bench` | 239 s | none |
 | loadpull | command, `make loadpull` only | 19 loads, three feeds, two corners, each to its own P1dB, `ricker_tx.loadpull` | 3425 s | none |
 
 The first four times are the user and system CPU of `signoff sim ... --corner typ --samples 0`
-on one thread, with the extracted core. The compress, model, two-tone
+on one thread, with the extracted core, and so are the four power-down benches'. The compress, model, two-tone
 and load pull times are the ngspice CPU that their scripts print. Over the sixteen compress runs
 of the results' `signoff run` they were 340 to 522 s (522 s at slow_hot), so a compress run is
 over its budget by 89 to 190%. It holds two reference levels and about eight grid levels for
