@@ -34,11 +34,11 @@ xcfilter supply vss cap_cmim w=50u l=50u   ; 3.8 pF, corner near 6 GHz
 * Both inverters run on the mirror rail, so the pull-up's gate reaches exactly that rail
 * when en is high. A pull-up driven by en itself would leak at 1.32 V with en at 1.2 V.
 xinvn enb en vss vss sg13_lv_nmos w=1u l=0.13u
-+ as=0.38p ad=0.38p ps=2.76u pd=2.76u
++ as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; small, drives only switch and NOR gates
 xinvp enb en supply supply sg13_lv_pmos w=2u l=0.13u
-+ as=0.76p ad=0.76p ps=4.76u pd=4.76u
++ as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; twice the NMOS for a mid-rail threshold
 xbufn enon enb vss vss sg13_lv_nmos w=1u l=0.13u
-+ as=0.38p ad=0.38p ps=2.76u pd=2.76u
++ as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; as the first inverter
 xbufp enon enb supply supply sg13_lv_pmos w=2u l=0.13u
 + as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
@@ -49,9 +49,9 @@ xpullup iref enon supply supply sg13_lv_pmos w=8u l=0.13u
 xoffpre ib_pre enb vss vss sg13_lv_nmos w=4u l=0.13u
 + as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; sinks a mirror output until its gate line is up
 xoffdrv ib_drv enb vss vss sg13_lv_nmos w=4u l=0.13u
-+ as=1.52p ad=1.52p ps=8.76u pd=8.76u
++ as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; as xoffpre
 xoffout ib_out enb vss vss sg13_lv_nmos w=4u l=0.13u
-+ as=1.52p ad=1.52p ps=8.76u pd=8.76u
++ as=1.52p ad=1.52p ps=8.76u pd=8.76u   ; as xoffpre
 
 * WAKE-UP BOOST
 * While en is high and the probe, a quarter of an input unit, carries under about half its
@@ -60,14 +60,14 @@ xoffout ib_out enb vss vss sg13_lv_nmos w=4u l=0.13u
 * must stay well under the probe's final current at every corner, since a boost that never
 * turns off would regulate the line and add a steady error to every reference.
 xprobe sense iref supply supply sg13_lv_pmos w=36u l=0.9u ng=4
-+ as=10.44p ad=6.84p ps=62.96u pd=37.52u   ; 25 uA when settled
++ as=10.44p ad=6.84p ps=62.96u pd=37.52u   ; about 20 uA when settled, limited by the sense resistor
 xrsense sense vss vss rppd w=0.5u l=100u   ; 55 kohm, settled sense near the rail, about twice the trip
 xnorp1 nor1 sense supply supply sg13_lv_pmos w=2u l=0.13u
-+ as=0.76p ad=0.76p ps=4.76u pd=4.76u
++ as=0.76p ad=0.76p ps=4.76u pd=4.76u   ; series pair, wide against the narrow NMOS for a mid-rail trip
 xnorp2 kick enb nor1 supply sg13_lv_pmos w=2u l=0.13u
 + as=0.76p ad=0.76p ps=4.76u pd=4.76u
 xnorn1 kick sense vss vss sg13_lv_nmos w=0.5u l=0.13u
-+ as=0.19p ad=0.19p ps=1.76u pd=1.76u
++ as=0.19p ad=0.19p ps=1.76u pd=1.76u   ; narrow, the boost's gate is the only load
 xnorn2 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 + as=0.19p ad=0.19p ps=1.76u pd=1.76u
 xboost iref kick vss vss sg13_lv_nmos w=2u l=0.5u

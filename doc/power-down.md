@@ -56,7 +56,10 @@ NOR's threshold, which rises with the rail, the boost stays partly on and regula
 line. Trial sizes with a 22 or 26 kohm sense resistor did exactly that at 1.32 V (see the
 failure note "Wake-up boost held on in steady state"). At 55 kohm the settled sense node sits
 at 0.99 to 1.12 V, about twice the threshold, and the bias deck's mirror errors show no sign of
-a boost left on at any corner or crossing.
+a boost left on at any corner or crossing. Scratch runs of pa_bias alone with three npn13G2
+reference loads also ran ff, sf and fs at 1.32 V and both -20 and 85 C, and ff at 1.08 V and
+85 C. With and without the boost the settled references agree within 0.03% there, and the
+boost brings the wake-up from 161 to 174 ns down to 36 to 99 ns.
 
 With the boost the probe draws about 20 uA with en high. Quiescent power at typ went from
 48.1 to 48.4 mW, mostly because the shorter mirror gives about 0.6% more current there.
@@ -144,7 +147,7 @@ The mirror's |Vdsat| at slow_cold is 0.135 V, as before, against 0.168 V of Vsd.
 - wake, mode_peak and isolation at the crossing corners, and any of the new rows over
   mismatch samples.
 - mode_peak at any corner but fast_cold and 1.32 V.
-- The boost's trip at skewed MOS corners (sf, fs), where the NOR's threshold moves most.
+- The whole amplifier at skewed MOS corners (sf, fs). Only pa_bias alone ran there.
 - compress, function, model and the other CI benches at every corner with the new mirror.
   sparams ran at the four CI corners, stability at typ and fast_cold, quiescent at typ, and
   compress at fast_cold and 1.32 V only.
