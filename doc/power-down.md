@@ -106,11 +106,12 @@ The figures are read from each run's raw file by `ricker_tx.power_down`.
 - pd_isolation is missed at every corner. The off stages still couple base to collector through
   their own capacitance, and nothing in pa_bias can change that (see the failure note
   "Isolation with en low"). The row is listed in `signoff/pending`.
-- mode_peak applies the input P1dB drive at fast_cold and 1.32 V (-17.8 dBm, from a compress run
-  at that corner with the 0.8 um trial mirror) before en rises and keeps it through shut-down.
-  The supply current passes 50 mA within 10 ns of en rising, carried by the drive, and the
-  collector peak rises steadily to its settled 1.520 V, which compress also gives at P1dB
-  (1.518 V). No peak during the wake-up or the shut-down exceeds the settled one.
+- mode_peak applies the input P1dB drive at fast_cold and 1.32 V (-17.8 dBm, from the compress
+  bench at that corner on this pa_bias, which gave -17.81 dBm) before en rises and keeps it
+  through shut-down. The supply current passes 50 mA within 10 ns of en rising, carried by the
+  drive, and the collector peak rises steadily to its settled 1.520 V, against the 1.517 V that
+  compress gives at P1dB. No peak during the wake-up or the shut-down exceeds the settled one.
+  The same compress run gave an output P1dB of 9.85 dBm, as before the change.
 
 Both the wake bench and the mode_peak bench leave the supply current against time as a CSV in
 their run folders (`wake_current.csv` on a 0.5 ns grid, `mode_current.csv` averaged over each
@@ -149,6 +150,7 @@ The mirror's |Vdsat| at slow_cold is 0.135 V, as before, against 0.168 V of Vsd.
 - mode_peak at any corner but fast_cold and 1.32 V.
 - The whole amplifier at skewed MOS corners (sf, fs). Only pa_bias alone ran there.
 - compress, function, model and the other CI benches at every corner with the new mirror.
-  sparams ran at the four CI corners, stability at typ and fast_cold, quiescent at typ, and
-  compress at fast_cold and 1.32 V only.
+  sparams ran at the four CI corners (every S-parameter row within 0.1 dB of the last whole
+  run), stability at typ and fast_cold (mu 1.196 and 1.141, no encirclement), quiescent at typ
+  (48.4 mW), and compress at fast_cold and 1.32 V only.
 - pa_bias has no layout, so no figure here is from an extracted pa_bias.
