@@ -150,7 +150,7 @@ The mirror's |Vdsat| at slow_cold is 0.135 V, as before, against 0.168 V of Vsd.
 - mode_peak at any corner but fast_cold and 1.32 V.
 - The whole amplifier at skewed MOS corners (sf, fs). Only pa_bias alone ran there.
 - compress, function, model and the other CI benches at every corner with the new mirror.
-  sparams ran at the four CI corners (every S-parameter row within 0.1 dB of the last whole
-  run), stability at typ and fast_cold (mu 1.196 and 1.141, no encirclement), quiescent at typ
+  sparams ran at the four CI corners (every S-parameter row within 0.15 dB of the README's
+  Results table), stability at typ and fast_cold (mu 1.196 and 1.141, no encirclement), quiescent at typ
   (48.4 mW), and compress at fast_cold and 1.32 V only.
 - pa_bias has no layout, so no figure here is from an extracted pa_bias.
