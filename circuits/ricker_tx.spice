@@ -5,9 +5,9 @@ xbias iref en ib_pre ib_drv ib_out vcc vss pa_bias
 
 * SIGNAL PATH
 xmatch_in rfin pre_b vss pa_match_in
-xpredriver pre_b pre_c ib_pre vss pa_predriver
+xpredriver pre_b pre_c ib_pre pre_vss pa_predriver
 xmatch_12 pre_c drv_b vcc vss pa_match_12
-xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out vss pa_core
+xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out core_vss pa_core
 xmatch_23 drv_c out_b vcc vss pa_match_23
 xmatch_out out_c rfout vcc vss pa_match_out
 
@@ -18,4 +18,11 @@ xwire_drv_b drv_b core_drv_b ind_q15 l=9p        ; driver base strap, bar and bu
 xwire_drv_c core_drv_c drv_c ind_q15 l=5p        ; driver collector trunk and tap
 xwire_out_b out_b core_out_b ind_q15 l=20p       ; array base feed from the bottom edge
 xwire_out_c core_out_c out_c ind_q15 l=16p       ; symmetric collector trunk and tap
+xwire_vss core_vss vss ind_q15 l=3p              ; ground bars to the three ties, all strapped to the plane
+
+* PRE-DRIVER GROUND
+* The pre-driver is not drawn. Its two Nx=4 units would sit in one row with each emitter
+* stacked from Metal2 to TopMetal1 onto a 3 um TopMetal1 bar, tied to the plane at the
+* bar's centre: 1.1 pH of stack and 2.2 pH of bar a unit, two units in parallel.
+xwire_pre_vss pre_vss vss ind_q15 l=1.6p
 .ends ricker_tx
