@@ -8,10 +8,10 @@ xrdamp damp vss vss rsil w=2u l=1.6u                 ; 10 ohm, near the bond wir
 * The feed's drop grows with the rectified collector current, so the collector's DC level
 * falls as the drive rises and the peak at fast_cold stays under breakdown. It is rppd for
 * its small temperature coefficient, and a load pull run chose it with the load. The cold-end
-* bypass keeps the RC near 22 ps, so the drop follows the envelope of a 2 GBd signal.
-xrfeed vcc cold vss rppd w=200u l=8.19u              ; 11 ohm, 0.2 mA/um at 40 mA
+* bypass keeps the RC near 16 ps, so the drop follows the envelope of a 2 GBd signal.
+xrfeed vcc cold vss rppd w=200u l=5.89u              ; 8 ohm with its heads, 0.2 mA/um at 40 mA
 xccold cold vss cap_cmim w=36.5u l=36.5u             ; 2 pF, holds the choke's cold end
-xlchoke cold c ind_q15 l=80.1p                       ; 31 ohm at f0, also resonates the collector
+xlchoke cold c ind_q15 l=78p                         ; 30 ohm at f0, also resonates the collector
 
 * 2F0 TRAP
 * Series resonant with the collector tap near 2f0, so the array sees a low 2f0 load
@@ -19,21 +19,23 @@ xtrapl c trap ind_q15 l=2p
 xtrapc trap vss cap_cmim w=9.66u l=9.66u             ; 141 fF
 
 * MATCH
-* Sized for 12.6 + j4.0 ohm at the array with the drawn collector wiring's capacitance
-* resonated out. With the damper in place the array sees about 12.1 + j6.3 ohm at typ.
-xlseries c mid ind_q15 l=53.8p                       ; series arm
-xcshunt mid vss cap_cmim w=8.56u l=8.56u             ; 111 fF shunt arm
-xcblock mid rf cap_cmim w=13.90u l=13.90u            ; 292 fF DC block, part of the match
+* Tuned, damper in place, for the load pull's 10.75 + j3.26 ohm on the array side of the
+* collector wiring with the 45 fF of drawn wiring across the array. The DC block is large,
+* so the series arm carries little reactance and the network loses about 1.2 dB at typ.
+xlseries c mid ind_q15 l=49p                         ; series arm
+xcshunt mid vss cap_cmim w=8.21u l=8.21u             ; 102 fF shunt arm
+xcblock mid rf cap_cmim w=18.65u l=18.65u            ; 525 fF DC block, part of the match
 
 * PORT TERMINATION
 xrterm rf term vss rsil w=2u l=13u                   ; 50 ohm, holds |S22| at low frequency
-xlterm term vss ind_q15 l=1n
+xlterm term vss ind_q15 l=1.5n                       ; opens the termination in band
 
 * HIGH-FREQUENCY DAMPER
-* The match is almost lossless near 130 GHz, which held mu to 1.04 there, so a 50 ohm arm
-* resonant near 125 GHz damps the port. In band it is a small capacitance.
+* The match is almost lossless above the band, and the shared core ground rings near
+* 105 GHz at fast_cold in the inductors' series-loss form, so a 50 ohm arm resonant near
+* 110 GHz damps the port. In band it is a small capacitance.
 xrhf rf hf1 vss rsil w=2u l=13u                      ; 50 ohm
-xlhf hf1 hf2 ind_q15 l=300p
-xchf hf2 vss cap_cmim w=1.85u l=1.85u                ; 5.4 fF
+xlhf hf1 hf2 ind_q15 l=450p
+xchf hf2 vss cap_cmim w=1.7u l=1.7u                  ; 4.6 fF
 
 .ends pa_match_out
