@@ -11,7 +11,11 @@ xrdamp rail damp vss rsil w=5u l=0.5u          ; 2.5 ohm damper
 xcbig damp vss cap_cmim w=51.6u l=51.6u        ; 4 pF
 
 * INTERSTAGE MATCH
+* The driver and the array share the core's ground inductance, so the array's current drives
+* the driver's input loop. The match steps down less than a conjugate match would, and the
+* higher source resistance at the driver's base holds that loop's gain under 0.5 at
+* fast_cold, where the earlier 149 fF conjugate match let it reach 1.3 in band.
 xcblock c mid cap_cmim w=6.05u l=6.05u         ; 56 fF DC block, series arm of the match
-xcshunt mid vss cap_cmim w=9.93u l=9.93u       ; 149 fF, steps down to the driver base
-xlseries mid b ind_q15 l=29.5p                 ; tunes out the driver base capacitance
+xcshunt mid vss cap_cmim w=5u l=5u             ; 38 fF, steps down to the driver base
+xlseries mid b ind_q15 l=40p                   ; tunes out the driver base capacitance
 .ends pa_match_12

@@ -14,5 +14,9 @@ The inductor was taken out, since it only looked as if it modelled the ground. T
 connection stays unmodelled, and the core_wiring row of `signoff/pending` says so. Modelling it
 needs the core's ground port, its children's and the layout's label renamed away from gnd.
 
+Every cell's ground port is now vss, and the top level carries the core's ground as
+`xwire_vss` (3 pH). With it in place the amplifier first oscillated, as
+`doc/failures/shared-core-ground.md` describes.
+
 The figures come from `signoff sim signoff/pa_core.toml function` on the extracted core at
 slow_hot.
