@@ -35,10 +35,10 @@ xdut rfin rfout vcc iref en 0 ricker_tx
 # The default reltol of 1e-3 lets the rectified bias current drift and moves the gain near
 # compression by most of a dB, so the runs use 1e-4, which agrees with 1e-5 to 0.02 dB.
 RELTOL = 1e-4
-# The search stops about 1 dB past the input P1dB of the corner that compresses last (slow_hot
-# at 1.32 V). Driven further, the kit's HBT stalled ngspice's step control at fast_cold
-# (-5 dBm, 13 dB past P1dB there).
-SEARCH_TOP_DBM = -9.0
+# The search stops past the input P1dB of the corner that compresses last (slow_hot at
+# 1.32 V, about -8 dBm with the core's ground carried). Driven further, the kit's HBT stalled
+# ngspice's step control at fast_cold (-5 dBm, 13 dB past P1dB there in an earlier cut).
+SEARCH_TOP_DBM = -6.0
 SEARCH_HOLD = 1e-9
 BRACKET_HALF_DB = 0.5
 RECENTRED_HALF_DB = 0.25
