@@ -4,9 +4,9 @@ ricker-tx is a 61.5 GHz class-AB power amplifier for IHP SG13G2. It takes the mo
 from a 50 ohm source and drives a 50 ohm antenna port from a 1.2 V supply (1.08 to 1.32 V) over
 -20 to 85 C. Three common-emitter npn13G2 stages (4, 16 and 16 mA at idle) are biased from
 diode-connected npn13G2 references at 0.5 mA an emitter, which take their currents from an
-sg13_lv PMOS mirror of a 100 uA bench reference. The output array is fed through an 11 ohm rppd
-resistor whose drop grows with the rectified current, and the output network presents it about
-12 + j6 ohm, near a load that a transient load pull chose. The driver and output stages with
+sg13_lv PMOS mirror of a 100 uA bench reference. The output array is fed through an 8 ohm rppd
+resistor whose drop grows with the rectified current, and the output network presents it
+10.75 + j3.26 ohm, the load that a transient load pull chose. The driver and output stages with
 their references form pa_core, which is drawn, checked and extracted. All circuits are
 hand-written SPICE run in ngspice 45.
 
@@ -66,14 +66,70 @@ crest stays under the 1.6 V that every collector is held to.
 | array DC current (mA) | 25.7 | 27.4 | 19.7 | 21.8 | 20.6 | 22.6 | 34.2 |
 | array base bias sag (mV) | 1.97 | 2.28 | 2.74 | 3.7 | 1.3 | 1.61 | 1.09 |
 
-The output network loses 1.52 dB at slow_hot and 1.32 V, 0.02 dB over the 1.5 dB that the
-architecture budgets for it, which `signoff/pending` lists. Every other corner is within it. `doc/compression-budget.md` splits the 1 dB of
+The output network lost 1.52 dB at slow_hot and 1.32 V in that run, 0.02 dB over the 1.5 dB that
+the architecture budgets for it. The network of the next section loses 1.26 dB there. `doc/compression-budget.md` splits the 1 dB of
 compression between the stages at slow_hot and fast_cold.
 
 The drawn core has its own configuration, `signoff/pa_core.toml`, whose run in the same `.ci/run`
 came back SIGNOFF PASS. DRC found no error, LVS matched, and the layout fault was caught by lvs. Its
 one row, gain_extracted, is the function bench's gain with the extracted core: 22.8 dB at typ,
 16.0 dB at slow_hot, 21.3 dB at slow_cold and 28.6 dB at fast_cold, against at least 13 dB.
+
+## Ground return and retune
+
+The Results table above predates two changes. The core's ground is now carried one level up as
+`xwire_vss` (3 pH, from the drawn bars), with the pre-driver's own estimate `xwire_pre_vss`
+(1.6 pH), and the output network has the 8 ohm feed and the final load pull's load. With the
+ground in place and nothing retuned, the amplifier oscillated, because the driver and the array
+share that inductance (`doc/failures/shared-core-ground.md`). pa_match_12 now steps down to the
+driver's base less than a conjugate match, pa_match_23 carries a damper near 95 GHz, the output
+port's damper sits near 110 GHz, and the pre-driver's R_B and the port terminations are lighter.
+
+"Before" is the design of commit 1dfa1b5. Its op1db figures are the Results table's (the CI
+run of 2cccad2, same circuits). Its S-parameters and mu come from our own `signoff sim` runs of
+sparams and stability on 1dfa1b5, which agree with that table. "After" comes from `signoff sim`
+runs of sparams, stability, function, quiescent and compress on the retuned design. In every
+run pa_core was simulated from its extracted layout (capacitance only) and every other block from
+its schematic. mu is the worse of the two inductor loss forms.
+
+| Figure | Limit | typ before | typ after | slow_hot before | slow_hot after | slow_cold before | slow_cold after | fast_cold before | fast_cold after |
+|---|---|---|---|---|---|---|---|---|---|
+| op1db (dBm) | at least 2 | 7.32 | 8.11 | 4.30 | 4.23 | 5.15 | 5.38 | 9.88 | 10.80 |
+| s21_center (dB) | at least 13 | 22.79 | 20.42 | 16.05 | 13.05 | 21.33 | 17.61 | 28.61 | 27.25 |
+| s21_band (dB) | at least 10 | 22.17 | 17.84 | 14.82 | 10.59 | 20.48 | 14.75 | 28.07 | 24.90 |
+| s11_band (dB) | at most -8 | -14.75 | -15.20 | -21.94 | -14.65 | -15.57 | -13.86 | -11.30 | -9.54 |
+| s22_band (dB) | at most -5 | -11.28 | -9.37 | -11.69 | -11.33 | -13.55 | -12.51 | -10.55 | -5.70 |
+| mu | at least 1.05 | 1.196 | 1.163 | 1.152 | 1.099 | 1.176 | 1.104 | 1.139 | 1.114 |
+
+The other rows of the retuned design, from the same runs:
+
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| nyquist encirclements | at most 0 | 0 | 0 | 0 | 0 |
+| gain_tran (dB) | at least 13 | 20.37 | 13.00 | 17.55 | 27.19 |
+| vc_peak at 1.32 V (V) | at most 1.6 | 1.489 | 1.429 | 1.449 | 1.540 |
+| output network loss at P1dB (dB) | 1.5 in the architecture | 1.11 | 1.26 | 1.23 | 0.98 |
+| driver collector crest at 1.32 V (V) | 1.6 in the architecture | 1.594 | 1.489 | 1.509 | 1.675 |
+| pdc_quiescent (mW) | at most 50 at typ | 48.17 | | | |
+
+op1db_mismatch over the eight samples at typ is 7.87 dBm at worst. The network loss at 1.32 V is
+the same as at each corner's own supply to 0.01 dB.
+
+Every locked row is met, with little margin at slow_hot (S21 13.05 dB, gain_tran 13.00 dB) and
+in S22 at fast_cold (-5.70 dB). Two figures are not met:
+
+- The driver's collector crest at fast_cold reaches 1.675 V, over the 1.6 V that the
+  architecture holds every collector to (1.53 V before). The output P1dB there rose by 0.9 dB,
+  and the driver swings with it. It is no locked row.
+- `make crossings` fails at the fast-transistor crossings: mu is 0.75 at passives_slow, 0.77 at
+  capacitors_typical and 0.39 at capacitors_slow, near 50 GHz, and the stability bench stops at
+  a phase jump near 100 GHz at those three. The shared ground inductance is the cause. In scratch
+  runs of an earlier cut, R_B of 135 ohm instead of 295 ohm moved these by 0.06 at most.
+
+The compress runs of typ, slow_cold and the mismatch samples used a search that stopped at
+-9 dBm. slow_hot's input P1dB is now -7.8 dBm, so the search top is -6 dBm, and slow_hot and
+fast_cold were run with it (fast_cold's figures came out the same as with -9 dBm). A slow_hot
+compress run took 498 s of ngspice CPU.
 
 ## Behavioural model
 
@@ -109,17 +165,29 @@ without a figure, and even their own measured curves give an EVM of -26.1 dB at 
 
 The output network is a single low-pass section, with a 2f0 trap at the collector, a plain shunt
 capacitor, a DC block that is part of the match, a 50 ohm port termination for low frequencies
-and a 50 ohm damper resonant near 125 GHz. The collector is fed from vcc through 11 ohm of rppd,
-200 um wide, behind an 80 pH choke with a 2 pF cold-end bypass. As the drive rises the array's
-DC current rises, so the collector's DC level falls and the fast_cold peak stays under breakdown
-while slow_hot delivers its current.
+and a 50 ohm damper resonant near 110 GHz. The collector is fed from vcc through 8 ohm of rppd,
+200 um wide and 5.89 um long (1.30 ohm a micrometre and 0.35 ohm of heads at typ), behind a 78 pH
+choke with a 2 pF cold-end bypass. As the drive rises the array's DC current rises, so the
+collector's DC level falls and the fast_cold peak stays under breakdown while slow_hot delivers
+its current.
 
-It was designed for 12.6 + j4.0 ohm at the array, the choice of an intermediate load pull run for
-the 11 ohm feed, with the 45 fF that the drawn collector wiring adds across the array resonated
-out. An AC run of pa_match_out with its wiring (scratch deck, schematic) shows that it presents
-9.5 + j7.5 ohm at typ on the array side of the wiring, which is 12.1 + j6.3 ohm with the 45 fF
-across it. The damper, added after the network was designed, and the model's own capacitor
-edges account for most of the difference.
+It is tuned for the final load pull's choice, 10.75 + j3.26 ohm on the array side of the
+collector wiring. The load pull ran the schematic output stage, so the 45 fF that the drawn
+collector wiring adds across the array is counted as part of the load. An AC run of pa_match_out
+behind `xwire_out_c`, with the benches' supply and a 50 ohm port (scratch deck, schematic, not
+kept), gives these figures. The loss is from the array side of the wiring to the port, as the
+compress bench takes it.
+
+| Corner | Network alone | With the 45 fF across it | Loss (dB) | At 2f0 |
+|---|---|---|---|---|
+| typ | 9.34 + j4.73 ohm | 10.75 + j3.25 ohm | 1.18 | 4.40 + j0.18 ohm |
+| slow_hot | 8.91 + j5.71 ohm | 10.67 + j4.51 ohm | 1.36 | 3.54 + j2.04 ohm |
+| slow_cold | 8.80 + j5.71 ohm | 10.54 + j4.55 ohm | 1.31 | 3.55 + j2.04 ohm |
+| fast_cold | 10.20 + j3.71 ohm | 11.25 + j1.83 ohm | 1.02 | 5.94 - j2.18 ohm |
+
+The 11 ohm network that it replaces gave 12.1 + j6.3 ohm and 1.32 dB at typ in the same deck.
+Its DC block is now larger (525 fF for 292 fF), so the series arm carries less reactance, and
+the network loses about 0.15 dB less at every corner.
 
 `make loadpull` runs `ricker_tx.loadpull` on the output stage alone, outside CI, at slow_hot (P1dB
 power) and at fast_cold and 1.32 V (collector peak). Its grid is 19 loads on a hexagonal grid
@@ -138,9 +206,8 @@ under 1.55 V.
 | 9.5 ohm | 12.12 + j3.77 ohm, interpolated and simulated | 6.96 dBm | 1.542 V |
 | 11 ohm | 12.57 + j3.96 ohm, grid point | 6.69 dBm | 1.502 V |
 
-The final run chose the 8 ohm feed at 10.75 + j3.26 ohm. The amplifier still has the 11 ohm
-feed, which gives the stage 0.27 dB less at slow_hot, and moving the network to the final choice
-is listed in `signoff/pending`. The run took 1718 s of ngspice CPU at slow_hot and 1707 s at
+The final run chose the 8 ohm feed at 10.75 + j3.26 ohm, 0.27 dB more at slow_hot for the stage
+alone than the 11 ohm feed, and the amplifier has it. The run took 1718 s of ngspice CPU at slow_hot and 1707 s at
 fast_cold, 29 minutes of wall time on two workers, on the schematic netlists of the output stage,
 pa_match_out and pa_bias as of commit d4fd046. `doc/loadpull.png` shows its contours.
 

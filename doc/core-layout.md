@@ -42,7 +42,7 @@ no error, LVS matched, the layout fault was caught, and the function bench's gai
 - **Ground.** Metal5 bars run along the outer side of every row, with ptap1 substrate ties under them and the
   bypass bottom plates merged into them. The array's bars are joined at both ends, and the driver's bars at its
   right end. The driver reaches the array through its capacitor's plate and a Metal5 strip along the bottom.
-  gnd is labelled at three ground ties: the middle of the array's lower bar, the middle of its upper bar, and
+  vss is labelled at three ground ties: the middle of the array's lower bar, the middle of its upper bar, and
   the driver's lower bar (TopMetal1). The level above is meant to strap its ground plane to every one of them
   (see below).
 
@@ -69,9 +69,9 @@ loop inductance is lower. Read these figures as upper estimates, within about 30
 | drv_b | base bus, bar to outer unit (2) | M1+M2 | 48.1 | 1.0 | 40.2 each |
 | drv_c | tap leg, trunk to port | TM2 | 8.9 | 3.0 | 3.1 |
 | drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 19.9 | 4.8 | 7.1 each |
-| gnd | array's lower bar, tie to outer unit (2) | M5 | 31.6 | 3.6 | 20.6 each |
-| gnd | array's end bars, lower to upper bar (2) | M5 | 52.2 | 4.2 | 37.9 each |
-| gnd | driver emitter stack to its bar | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 |
+| vss | array's lower bar, tie to outer unit (2) | M5 | 31.6 | 3.6 | 20.6 each |
+| vss | array's end bars, lower to upper bar (2) | M5 | 52.2 | 4.2 | 37.9 each |
+| vss | driver emitter stack to its bar | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 |
 
 To get one lumped value for each ind_q15 one level up, add the series segments to the tap point. Then add
 the distributed part (trunk, bar, buses), with each segment weighted by the square of the share of the
@@ -84,18 +84,22 @@ current that it carries, and with parallel branches divided. This gives the valu
 | xwire_out_b (array base feed) | 20 pH (feed 16.5, bar 1.1, buses 2.5) |
 | xwire_drv_b (driver base) | 9 pH; the final drawing gives 8.3 pH (strap 0.9, bar 1.3, buses 6.1) |
 | xwire_drv_c (driver collector) | 5 pH; the final drawing gives 4.8 pH (leg 3.1, trunk 1.7) |
-| ground, not carried | about 3 pH with all three ties strapped (bars 2, ties 1); the upper row sees 34 pH more if only the lower bar is tied |
+| xwire_vss (core ground) | 3 pH with all three ties strapped (bars 2, ties 1); the upper row sees 34 pH more if only the lower bar is tied |
 
 The driver's two values were taken before the gaps between its units were narrowed, and stay
 within the estimate's 30%. The array's base feed is the long one. The bypass capacitors on the rows' outer sides put the bottom edge
 22 um from the lower base bus. Its 20 pH adds to xlseries in pa_match_23, which tunes out the array's base
 capacitance, and the match was tuned with it in place.
 
-**The ground is not carried.** ngspice takes a node named gnd as node 0 inside every subcircuit, whatever
-its ports are called, so an inductor at pa_core's gnd port is shorted at both ends: 30 pH there gave the same
-gain to the third decimal. A ground inductance would need the core's port (and the blocks') to be called
-something other than gnd. `doc/failures/core-ground-wiring.md` and the core_wiring row of `signoff/pending`
-keep the case.
+**The ground is carried.** Every cell's ground port is vss, and the benches tie vss to node 0, which stands for
+the chip's ground plane at the pads. The core's drawn ground is one net, so `xwire_vss` (3 pH) joins pa_core's
+vss to the plane and is the only element between the two. The driver and the array both return through it,
+which closes a loop from the array's current into the driver's input (`doc/failures/shared-core-ground.md`).
+pa_match_12 and pa_match_23 were retuned with it in place. The pre-driver is not drawn, so its own ground
+(`xwire_pre_vss`, 1.6 pH) is estimated for two Nx=4 units whose emitters are stacked onto a TopMetal1 bar tied
+at its centre. Because the lumped element is shared, it overstates the coupling that three ties strapped to
+the plane would give. A separate ground port for the driver would model the drawing more closely and remove
+most of the loop.
 
 **Emitter-bypass feed.** Each unit's path to its bypass is a via stack from the emitter's Metal2 to TopMetal1,
 about 4.4 um tall (Metal2 to the bottom of TopMetal1) over the 7.4 by 1.6 um landing, then 2.4 um of TopMetal1 feed, 16.4 um wide, onto the
