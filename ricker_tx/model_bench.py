@@ -11,11 +11,11 @@ from ricker_tx.compress import FREQUENCY
 from ricker_tx.compress_bench import BenchError
 
 SUPPLY_FACTORS = (1.0, 0.95, 1.05)
-# Below -35 dBm only the two flat reference levels are needed. The top stays at the compress
-# search's -9 dBm, which every corner reaches without stalling ngspice.
-LEVELS_DBM = compress.grid_levels(-9.0)
+# Below -35 dBm only the two flat reference levels are needed. The top is the compress
+# search's, which every corner reaches without stalling ngspice.
+LEVELS_DBM = compress.grid_levels(compress_bench.SEARCH_TOP_DBM)
 # The sweeps at vdd ± 5% set only the supply slopes, which need no levels far under P1dB.
-SUPPLY_LEVELS_DBM = compress.grid_levels(-9.0, start_dbm=-25.0)
+SUPPLY_LEVELS_DBM = compress.grid_levels(compress_bench.SEARCH_TOP_DBM, start_dbm=-25.0)
 HOLD = 3e-9
 SAVED = ["v(rfout)", "v(src)"]
 BACKOFF_DB = 6.0

@@ -129,7 +129,9 @@ in S22 at fast_cold (-5.70 dB). Two figures are not met:
 The compress runs of typ, slow_cold and the mismatch samples used a search that stopped at
 -9 dBm. slow_hot's input P1dB is now -7.8 dBm, so the search top is -6 dBm, and slow_hot and
 fast_cold were run with it (fast_cold's figures came out the same as with -9 dBm). A slow_hot
-compress run took 498 s of ngspice CPU.
+compress run took 498 s of ngspice CPU. The model bench's sweeps share that top, and a
+`signoff sim` run of it at slow_hot and fast_cold gave evm of -38.1 and -35.3 dB, model_p1db of
+0.20 and 0.51 dB and oip3 of 12.1 and 17.6 dBm. It was not run at typ or slow_cold.
 
 ## Behavioural model
 
