@@ -2,8 +2,8 @@ ricker-tx output collector peak over both enable edges at the P1dB drive
 .include circuits/ricker_tx.spice
 
 * DRIVE LEVEL
-* Input P1dB at fast_cold and 1.32 V, -17.81 dBm in the compress bench run p_compress_fc132_final
-.param pin_dbm = -17.8
+* Input P1dB at fast_cold and 1.32 V from the compress bench (extracted core, schematic elsewhere)
+.param pin_dbm = -15.1
 .param emf = {sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))}
 
 * SUPPLY

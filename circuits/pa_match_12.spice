@@ -18,4 +18,11 @@ xcbig damp vss cap_cmim w=51.6u l=51.6u        ; 4 pF
 xcblock c mid cap_cmim w=6.05u l=6.05u         ; 56 fF DC block, series arm of the match
 xcshunt mid vss cap_cmim w=5u l=5u             ; 38 fF, steps down to the driver base
 xlseries mid b ind_q15 l=40p                   ; tunes out the driver base capacitance
+
+* HIGH-FREQUENCY DAMPER
+* With the new mirror's currents the driver's input loop rang near 119 GHz at fast_cold in the
+* inductors' series-loss form, so a lossy arm resonant there loads the driver base.
+xrhf b hf1 vss rsil w=2u l=6.5u                ; 27 ohm
+xlhf hf1 hf2 ind_q15 l=280p
+xchf hf2 vss cap_cmim w=2u l=2u                ; 6.3 fF
 .ends pa_match_12

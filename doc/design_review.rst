@@ -319,6 +319,101 @@ worked cases with short scripts on those sweeps and ran no simulator.
      - The nominal sweep is found by its supply.
      - ``tests/test_model.py``
 
+Review of the drawn core and the model
+--------------------------------------
+
+A review read the landed netlists, the extracted core and the CI run of 5e1630f, and measured
+op1db, the fast_cold collector peak and the S-parameters again on that run's extracted netlists
+with its own decks and FFT. Those agreed with the project's figures within 0.06 dB, 10 mV and
+0.01 dB. It found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The ground port was named gnd, which ngspice joins to node 0 in every subcircuit, so the
+       core's ground bars (about 3 pH, 1.2 ohm at 61.5 GHz, shared by the driver and the array)
+       were in no netlist and every whole-amplifier figure was optimistic by an unknown amount.
+     - serious
+     - The core's vss is carried one level up as xwire_vss (3 pH from the drawn bars) and the
+       pre-driver's as xwire_pre_vss (1.6 pH, an estimate). The shared inductance made the
+       driver's input loop regenerative (mu 0.35 at typ before the retune), so the interstage
+       matches were retuned (``doc/failures/shared-core-ground.md``).
+     - every whole-amplifier row, with xwire_vss and xwire_pre_vss in ``circuits/ricker_tx.spice``
+   * - 33
+     - The model is refitted at each corner and EVM is taken 6 dB under each corner's own P1dB,
+       so no slip tried could push evm or model_p1db over its limit, and the planted model
+       fault had no row to fail.
+     - serious
+     - The model's own output P1dB is held to the specification's 2 dBm at every corner as the
+       project's row model_op1db, and the planted slip pulls it under.
+     - the [[fault]] on model_op1db in ``signoff/ricker_tx.toml``
+   * - 34
+     - The output network was designed for an intermediate load pull run, while the final run
+       chose the 8 ohm feed at 10.75 + j3.26 ohm, 0.27 dB more at slow_hot for the stage alone.
+     - minor
+     - pa_match_out has the 8 ohm feed and presents 10.75 + j3.25 ohm at typ with the collector
+       wiring's 45 fF across it (scratch AC run).
+     - README, Output network and load pull
+   * - 35
+     - At wake-up with the drive applied the array runs near class C while its bias rises, where
+       the collector feed's drop protects less, so the peak could pass 1.6 V at fast_cold and
+       1.32 V.
+     - serious for the power-down mode
+     - The project's row mode_peak runs an RF transient over both edges of en with the input
+       P1dB drive applied throughout.
+     - mode_peak
+
+Review of the power-down plan
+-----------------------------
+
+The power-down mode changes the architecture, so before it was designed one reviewer who had no
+part in it, given only the specification and the plan, worked cases through it. It calculated
+by hand and ran single-device ngspice runs on the kit's models (a mirror of one diode and 29
+output units with fixed drains, gate charge, off currents). It did not simulate the amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - No gate-line driver that the plan names can meet 200 ns at slow_cold and 1.08 V. The line
+       carries about 171 pF (thirty units at l = 2 um), which IREF alone settles within 2 % in
+       736 ns. An NMOS follower puts the input device in triode, a PMOS follower leaves the
+       reference sink no compliance, and a timed boost leaves an error that decays with the
+       line's own 110 to 150 ns time constant.
+     - serious
+     - The mirror runs at l = 0.9 um with the same W/L, so the line carries about 35 pF, and a
+       boost pulls it down beside IREF only while a quarter-unit probe sees under about half its
+       final current. IREF alone sets the final level (``doc/power-down.md``).
+     - wake_up at every corner; the bias deck of ``make crossings``
+   * - 37
+     - A gate-line pull-up driven by en itself is not fully off at vcc = 1.32 V with en at
+       1.2 V, and its leakage lowers every mirror output (0.9 % at ff and 85 C, 11 % if en sits
+       at 1.08 V).
+     - minor
+     - en drives two inverters on the mirror rail, and the pull-up's gate is at that rail when en
+       is high.
+     - pd_current, shut_down and quiescent
+
+The reviewer also found these to hold: the mode_peak case by hand (the bias rises far slower
+than the feed's RC, so each instant is a steady state at partial bias), a leakage near 1 uA
+with en low at ff, 85 C and 1.32 V, no headroom lost with nothing in series with the mirror
+outputs, and an isolation estimate near -45 dB. The isolation estimate did not hold once the
+tuned matches were simulated (-28 dB), and the pre-driver base now carries a shunt switch for it
+(``doc/failures/power-down-isolation.md``).
+
 Changes since the review
 ------------------------
 

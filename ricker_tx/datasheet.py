@@ -38,7 +38,9 @@ PLOTS = {
     "sparams": "datasheet_sparams.png",
     "ampm": "datasheet_ampm.png",
     "constellation": "datasheet_constellation.png",
+    "wake": "datasheet_wake.png",
 }
+WAKE_COLUMNS = ["time_ns", "supply_ma"]
 COMMITTED_PLOTS = {
     "loadpull.png": "make loadpull",
     "pa_core_layout.png": "make layout-png",
@@ -267,6 +269,29 @@ def read_constellation(path):
             points.append(values)
     if len(points) < 16:
         raise DatasheetError(f"{path}: {len(points)} symbols, fewer than one of each 16-QAM point")
+    return np.array(points)
+
+
+def read_wake(run, corner):
+    """Supply current against time that the wake bench left for one corner."""
+    path = run / "spec" / "wake" / corner / "wake_current.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    rows = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
+            if line and not line.startswith("#")]
+    if not rows or rows[0][1].split(",") != WAKE_COLUMNS:
+        raise DatasheetError(f"{path}: no {','.join(WAKE_COLUMNS)} header")
+    points = []
+    for number, line in rows[1:]:
+        try:
+            values = [float(value) for value in line.split(",")]
+        except ValueError:
+            raise DatasheetError(f"{path} line {number}: {line!r} is not two numbers") from None
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise DatasheetError(f"{path} line {number}: {line!r} is not two finite numbers")
+        points.append(values)
+    if len(points) < 2:
+        raise DatasheetError(f"{path}: fewer than two points")
     return np.array(points)
 
 
@@ -551,6 +576,18 @@ def plot_sparams(plt, networks, path, caption):
     _save(plt, figure, path, caption)
 
 
+def plot_wake(plt, currents, path, caption):
+    figure, (axes,) = _figure(plt)
+    for corner, points in currents.items():
+        axes.plot(points[:, 0], points[:, 1], lw=1, color=COLOURS.get(corner), label=corner)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("vcc current (mA)")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    figure.subplots_adjust(left=0.12, right=0.98, top=0.95, bottom=0.17)
+    _save(plt, figure, path, caption)
+
+
 def plot_constellation(plt, points, evm_db, path, caption):
     figure, (axes,) = _figure(plt)
     axes.plot(points[:, 2], points[:, 3], ".", ms=1.5, color="tab:blue", alpha=0.5, label="received")
@@ -613,7 +650,8 @@ def document(inputs, data):
         "## Pins",
         _table(["Pin", "Kind", "Use"], pins),
         "Every testbench feeds vcc through 0.5 nH and 0.2 ohm (bond wire and pad), sinks the "
-        "reference current through a source with 1 Mohm across it, and ends both RF ports in 50 ohm.",
+        "reference current through a source with 1 Mohm across it, drives en through 1 kohm, and ends "
+        "both RF ports in 50 ohm.",
 
         "## Operating conditions",
         corners_table(data["corners"]),
@@ -656,6 +694,15 @@ def document(inputs, data):
         "Touchstone files are not committed.",
         f"![S-parameters]({PLOTS['sparams']})",
 
+        "## Power-down",
+        "en is a 1.2 V CMOS input, high for on. With en low the mirror's gate line is pulled to its "
+        "rail and every reference node to vss, and the bias reference current is expected to be off "
+        "with it. The wake bench raises en through 1 kohm with 100 ps edges and ramps the reference "
+        "current with it over 1 ns, with no drive. The plot shows the vcc current from that run at "
+        f"each corner ({TRANSISTOR_SOURCE}). The pd_current, wake_up, shut_down, pd_isolation and "
+        "mode_peak rows above are the project's own.",
+        f"![Wake-up and shut-down]({PLOTS['wake']})",
+
         "## Load pull and core",
         "The load-pull contours were drawn by `make loadpull` from the output stage alone on its "
         "schematic, and the README's section Output network and load pull names the run. The picture "
@@ -691,6 +738,7 @@ def gather(inputs):
     networks, touchstones = {}, {}
     for corner in corners:
         networks[corner], touchstones[corner] = read_sparams(run, corner)
+    wake = {corner: read_wake(run, corner) for corner in corners}
     check_drawn_cells(inputs.config_path)
     for name in COMMITTED_PLOTS:
         if not (inputs.out / name).is_file():
@@ -702,7 +750,7 @@ def gather(inputs):
     return {
         "run_label": run_label, "corners": corners, "spec": spec, "cells": cells, "report": report,
         "written": written, "models": models, "constellation": constellation, "networks": networks,
-        "touchstones": touchstones, "changed": changed_inputs(report, inputs.root),
+        "touchstones": touchstones, "wake": wake, "changed": changed_inputs(report, inputs.root),
         "pending": read_pending(inputs.pending_path), "pins": read_pins(inputs.circuit_path),
         "description": read_description(inputs.readme_path),
     }
@@ -722,6 +770,7 @@ def write(inputs, data):
         plot_sparams(plt, data["networks"], staging / PLOTS["sparams"], f"{run}; {TRANSISTOR_SOURCE}")
         plot_constellation(plt, data["constellation"], data["models"][TYPICAL]["figures"]["evm_db"],
                            staging / PLOTS["constellation"], f"{run}; model")
+        plot_wake(plt, data["wake"], staging / PLOTS["wake"], f"{run}; {TRANSISTOR_SOURCE}")
         (staging / "datasheet.md").write_text(text)
 
         # The markdown moves last, so a datasheet never points at plots that are not there

@@ -23,6 +23,9 @@ PROBES = [
     ("out_c", "xmatch_out"),
 ]
 LOSS_FORMS = {0: "parallel", 1: "series"}
+# The driver's input loop has a narrow feature near 119 GHz at fast_cold in the series-loss
+# form, where G turns half a turn within 0.15 % of frequency, so the probes need a fine sweep.
+PROBE_SWEEP = "ac dec 12800 0.1e9 300e9"
 
 HARNESS = """
 * SUPPLY AND BIAS
@@ -69,7 +72,7 @@ def deck(header, netlist, top, loss):
         if previous:
             control.append(f"alter i.xdut.iinject_{previous} ac=0")
         control += [f"alter i.xdut.iinject_{net} ac=1",
-                    "ac dec 400 0.1e9 300e9",
+                    PROBE_SWEEP,
                     f"write probe_{net}.raw v(xdut.{net}) v.xdut.vprobe_{net}#branch"]
         previous = net
     return "\n".join([

@@ -29,6 +29,9 @@ def write_sparams(folder, s21_db):
           complex_values=True)
 
 
+WAKE_CSV = "# supply current\ntime_ns,supply_ma\n0,0.001\n100,40.2\n200,40.3\n"
+
+
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
@@ -46,6 +49,9 @@ def run(tmp_path):
         network = sparams.load(sweep)
         assert np.allclose(network.s_db[:, 1, 0], S21_DB[corner])
         sparams.write_touchstone(network, sweep, corner)
+        wake = spec / "wake" / corner
+        wake.mkdir(parents=True)
+        (wake / "wake_current.csv").write_text(WAKE_CSV)
     shutil.copy(CASES / "constellation.csv", spec / "model" / "typ" / "constellation.csv")
     return folder
 
@@ -201,3 +207,14 @@ def test_pending_line_without_reason_fails(run, out, tmp_path, capsys):
                            "--commit", "1234abc"]) != 0
     assert "has no reason" in capsys.readouterr().err
     assert (out / "datasheet.md").read_text() == "previous\n"
+
+
+def test_missing_wake_current_fails(run, out, capsys):
+    (run / "spec" / "wake" / "fast_cold" / "wake_current.csv").unlink()
+    assert_fails_and_writes_nothing(run, out, capsys, "fast_cold/wake_current.csv")
+
+
+def test_garbled_wake_current_fails(run, out, capsys):
+    with open(run / "spec" / "wake" / "typ" / "wake_current.csv", "a") as current:
+        current.write("300,4o.1\n")
+    assert_fails_and_writes_nothing(run, out, capsys, "wake_current.csv line 6")

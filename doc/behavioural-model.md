@@ -171,4 +171,32 @@ the mirror with four units does. The plan has it idle near 4 mA and near class B
 the mirror with two units gives, so we entered that slip as a [[fault]] on the evm row. Its run
 stopped the model bench at every corner, and signoff did not count it as caught, because no item
 of the row went from pass to fail (an item without a value is not a failing figure). The entry
-was taken out again, and the model fault stays open in `signoff/pending` as `model_fault`.
+was taken out again.
+
+### The fault on model_op1db
+
+The datasheet quotes the model's own output P1dB, so the configuration holds it to the
+specification's 2 dBm at every corner as a row of the project's own, model_op1db, judged on the
+model bench's op1db_model_dbm. A model whose parameters were fixed would keep its P1dB whatever
+the circuit does. The refitted model follows the transistors, so a slip that costs the amplifier
+its P1dB costs the model the same, and the row fails.
+
+The planted slip draws pa_match_out's collector feed 50 um wide instead of 200 um, as when one of
+four parallel strips is taken for the whole (`tests/faults/output_feed_quarter_width.patch`). The
+feed then has about 32 ohm instead of 8, so its drop at idle grows from about 0.13 to 0.5 V and
+the array runs out of collector headroom as the drive rises. It was first run on a clean copy
+of commit 1dfa1b5, with the 11 ohm feed (44 ohm with the slip), where the model's P1dB fell to
+-1.67 dBm at slow_hot and 0.91 dBm at typ. It was then run on a clean copy of commit 9122c73,
+with the 8 ohm feed and the core's ground carried, at the corners below (extracted core,
+schematic elsewhere).
+
+| Corner | Transistors' op1db (dBm) | Model's op1db (dBm) | model_p1db (dB) | evm (dB) |
+|---|---|---|---|---|
+| typ | 3.48 | 3.28 | 0.20 | -39.2 |
+| slow_hot | 0.37 | 0.27 | 0.10 | -38.2 |
+| slow_cold | 1.92 | 1.21 | 0.71 | -37.1 |
+
+The model follows the faulty transistors within 0.71 dB and misses 2 dBm at slow_hot and
+slow_cold, so model_op1db fails there, while evm and model_p1db stay met. The fast_cold run of
+the slip was not made before it was entered, and the [[fault]] entry reruns the row at every
+corner in CI.
