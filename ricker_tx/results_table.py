@@ -95,7 +95,11 @@ def compress_figures(compress_folder):
 
 def compress_table(compress_folder):
     figures = compress_figures(compress_folder)
-    columns = [name for name in figures if "sample" not in name]
+    def order(name):
+        corner = name.split("_vdd_")[0]
+        return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), name)
+
+    columns = sorted((name for name in figures if "sample" not in name), key=order)
     lines = ["| Figure at P1dB | " + " | ".join(column.replace("_vdd_", " at ") for column in columns) + " |",
              "|---|" + "---|" * len(columns)]
     for name, label in COMPRESS_FIGURES.items():

@@ -68,8 +68,8 @@ def test_compress_figures_by_corner(tmp_path):
     assert figures["typ"]["vc_drv_peak_v"] == 1.3
     assert figures["fast_cold_vdd_1.32"]["array_dc_ma"] == 44.5
     text = results_table.compress_table(tmp_path / "compress")
-    assert text.splitlines()[0] == "| Figure at P1dB | fast_cold at 1.32 | typ |"
-    assert "| driver collector crest (V) | 1.51 | 1.3 |" in text
+    assert text.splitlines()[0] == "| Figure at P1dB | typ | fast_cold at 1.32 |"
+    assert "| driver collector crest (V) | 1.3 | 1.51 |" in text
 
 
 def test_compress_log_without_a_figure_fails(tmp_path):

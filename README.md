@@ -24,115 +24,108 @@ off from pa_bias and wakes it within about 120 ns (see the notes "Power-down mod
 ## Results
 
 Every figure below comes from one `signoff run signoff/ricker_tx.toml`, the one that `.ci/run`
-made in a fresh clone of commit 2cccad2, whose verdict was SIGNOFF PASS. pa_core was simulated
-from its extracted layout (capacitance only) and every other block from its schematic. signoff
-labels such rows "schematic" in its table, because not every block is extracted. The evm,
-model_p1db and oip3 rows come from the behavioural model. The table was written by
+made in a fresh clone of commit cb041e3. pa_core was simulated from its extracted layout
+(capacitance only) and every other block from its schematic. signoff labels such rows
+"schematic" in its table, because not every block is extracted. The evm, model_p1db, oip3 and
+model_op1db rows come from the behavioural model. The table was written by
 `python -m ricker_tx.results_table` from that run's `build/signoff/ricker_tx/spec/values.csv`.
 `doc/datasheet.md` was generated from the same run.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | typ, 8 samples |
 |---|---|---|---|---|---|---|
-| s21_center | at least 13 dB | 22.8 | 16 | 21.3 | 28.6 |  |
-| s21_band | at least 10 dB | 22.2 | 14.8 | 20.5 | 28.1 |  |
-| s11_band | at most -8 dB | -14.7 | -21.9 | -15.6 | -11.3 |  |
-| s22_band | at most -5 dB | -11.3 | -11.7 | -13.6 | -10.5 |  |
-| mu | at least 1.05 | 1.2 | 1.15 | 1.18 | 1.14 |  |
+| s21_center | at least 13 dB | 20.9 | 13.5 | 18.3 | 27.4 |  |
+| s21_band | at least 10 dB | 18.7 | 11.3 | 15.8 | 25.8 |  |
+| s11_band | at most -8 dB | -16 | -15.1 | -14.7 | -9.84 |  |
+| s22_band | at most -5 dB | -7.88 | -9.94 | -12.2 | -5.29 |  |
+| mu | at least 1.05 | 1.15 | 1.09 | 1.09 | 1.17 |  |
 | nyquist | at most 0 | 0 | 0 | 0 | 0 |  |
-| op1db | at least 2 dBm | 7.32 | 4.3 | 5.15 | 9.88 |  |
-| vc_peak | at most 1.6 V | 1.48 | 1.45 | 1.46 | 1.52 |  |
-| pdc_quiescent | at most 50 mW | 48.1 |  |  |  |  |
-| pae (stretch) | at least 6 % | 8.7 |  |  |  |  |
-| gain_tran | at least 13 dB | 22.8 | 16 | 21.3 | 28.6 |  |
-| op1db_mismatch | at least 2 dBm |  |  |  |  | 7.1 |
-| evm | at most -22 dB | -38.3 | -38.7 | -38.4 | -37.8 |  |
-| model_p1db | at most 1 dB | 0.0875 | 0.0857 | 0.0112 | 0.488 |  |
-| oip3 (stretch) | at least 10 dBm | 17.5 | 14.9 | 15.6 | 19.5 |  |
+| op1db | at least 2 dBm | 8.5 | 4.32 | 5.35 | 11 |  |
+| vc_peak | at most 1.6 V | 1.5 | 1.43 | 1.45 | 1.54 |  |
+| pdc_quiescent | at most 50 mW | 48.5 |  |  |  |  |
+| pae (stretch) | at least 6 % | 10.3 |  |  |  |  |
+| gain_tran | at least 13 dB | 20.8 | 13.5 | 18.3 | 27.3 |  |
+| op1db_mismatch | at least 2 dBm |  |  |  |  | 8.11 |
+| evm | at most -22 dB | -37.4 | -37.9 | -36.9 | -36.1 |  |
+| model_p1db | at most 1 dB | 0.182 | 0.0951 | 0.529 | 0.426 |  |
+| oip3 (stretch) | at least 10 dBm | 17.4 | 13.1 | 11.8 | 17 |  |
+| model_op1db | at least 2 dBm | 8.26 | 4.17 | 4.75 | 10.4 |  |
+| pd_current | at most 10 uA | 1.21 | 1.16 | 1.08 | 1.34 |  |
+| wake_up | at most 200 ns | 86.7 | 115 | 94.4 | 53.5 |  |
+| shut_down | at most 200 ns | 14.8 | 20.3 | 19.6 | 10.5 |  |
+| pd_isolation | at most -30 dB | -29.1 | -30.3 | -29.1 | -28.3 |  |
+| mode_peak | at most 1.6 V |  |  |  | 1.55 |  |
 
-vc_peak is judged at 1.32 V at every corner. Where a row is judged at 1.32 V or over samples, the
-worst value is shown.
+vc_peak is judged at 1.32 V at every corner, and mode_peak at fast_cold and 1.32 V only. Where
+a row is judged at 1.32 V or over samples, the worst value is shown. The rows from model_op1db
+down are the project's own (the behavioural model's own P1dB and the power-down mode) and are
+not in the locked limits.
 
-Every row is met at every corner. The planted fault that must move a model row is still open,
-and `signoff/pending` lists it with the other open items.
+Every row is met at every corner except pd_isolation, which is listed in `signoff/pending` with
+its three recorded attempts. In that run both planted faults of the drawn core and the
+amplifier were caught, but the pa_match_12 fault's patch no longer applied to the retuned
+match, so signoff stopped with an error there and the verdict was SIGNOFF FAIL. The patch was
+rewritten against the retuned match and checked by hand on a copy (S21 at 61.5 GHz fell to
+-20.1 dB at typ and -15.5 dB at fast_cold), and the next `.ci/run` judges it.
 
-The compress bench also prints these figures at each corner's P1dB, in the same run. The driver's
-crest stays under the 1.6 V that every collector is held to.
+The compress bench also prints these figures at each corner's P1dB, in the same run.
 
-| Figure at P1dB | typ | typ at 1.32 V | slow_hot | slow_hot at 1.32 V | slow_cold | slow_cold at 1.32 V | fast_cold |
-|---|---|---|---|---|---|---|---|
-| driver collector crest (V) | 1.31 | 1.44 | 1.13 | 1.38 | 1.14 | 1.38 | 1.53 |
-| driver collector trough (V) | 0.94 | 1.04 | 0.851 | 1.07 | 0.891 | 1.12 | 0.988 |
-| output network loss, array to port (dB) | 1.33 | 1.33 | 1.51 | 1.52 | 1.47 | 1.47 | 1.17 |
-| array fundamental current (mA) | 39.3 | 42.5 | 28.4 | 33.4 | 31.4 | 35.5 | 50.6 |
-| array DC current (mA) | 25.7 | 27.4 | 19.7 | 21.8 | 20.6 | 22.6 | 34.2 |
-| array base bias sag (mV) | 1.97 | 2.28 | 2.74 | 3.7 | 1.3 | 1.61 | 1.09 |
+| Figure at P1dB | typ | typ at 1.32 | slow_hot | slow_hot at 1.32 | slow_cold | slow_cold at 1.32 | fast_cold | fast_cold at 1.32 |
+|---|---|---|---|---|---|---|---|---|
+| driver collector crest (V) | 1.45 | 1.59 | 1.21 | 1.47 | 1.23 | 1.49 | 1.66 | 1.66 |
+| driver collector trough (V) | 0.797 | 0.882 | 0.776 | 0.98 | 0.803 | 1.01 | 0.83 | 0.83 |
+| output network loss, array to port (dB) | 1.11 | 1.11 | 1.26 | 1.26 | 1.23 | 1.23 | 0.98 | 0.98 |
+| array fundamental current (mA) | 44.1 | 48.7 | 28.5 | 33.2 | 32.1 | 37.3 | 55.3 | 55.3 |
+| array DC current (mA) | 29.8 | 32.4 | 20.4 | 22.7 | 21.5 | 24.4 | 39.7 | 39.7 |
+| array base bias sag (mV) | 3.02 | 3.63 | 3.21 | 4.25 | 1.7 | 2.15 | 1.86 | 1.86 |
 
-The output network lost 1.52 dB at slow_hot and 1.32 V in that run, 0.02 dB over the 1.5 dB that
-the architecture budgets for it. The network of the next section loses 1.26 dB there. `doc/compression-budget.md` splits the 1 dB of
-compression between the stages at slow_hot and fast_cold.
+The driver's crest reaches 1.66 V at fast_cold and 1.59 V at typ at 1.32 V, over the 1.6 V that
+the architecture holds every collector to at fast_cold. No locked row judges it, and it stands in
+`signoff/pending` as driver_peak. `doc/compression-budget.md` splits the 1 dB of compression
+between the stages at slow_hot and fast_cold for the earlier design.
 
 The drawn core has its own configuration, `signoff/pa_core.toml`, whose run in the same `.ci/run`
-came back SIGNOFF PASS. DRC found no error, LVS matched, and the layout fault was caught by lvs. Its
-one row, gain_extracted, is the function bench's gain with the extracted core: 22.8 dB at typ,
-16.0 dB at slow_hot, 21.3 dB at slow_cold and 28.6 dB at fast_cold, against at least 13 dB.
+came back SIGNOFF PASS. DRC found no error, LVS matched, and the layout fault was caught by lvs.
 
 ## Ground return and retune
 
-The Results table above predates two changes. The core's ground is now carried one level up as
-`xwire_vss` (3 pH, from the drawn bars), with the pre-driver's own estimate `xwire_pre_vss`
-(1.6 pH), and the output network has the 8 ohm feed and the final load pull's load. With the
-ground in place and nothing retuned, the amplifier oscillated, because the driver and the array
-share that inductance (`doc/failures/shared-core-ground.md`). pa_match_12 now steps down to the
-driver's base less than a conjugate match, pa_match_23 carries a damper near 95 GHz, the output
-port's damper sits near 110 GHz, and the pre-driver's R_B and the port terminations are lighter.
+The core's ground is carried one level up as `xwire_vss` (3 pH, from the drawn bars), with the
+pre-driver's own estimate `xwire_pre_vss` (1.6 pH). Every port that was gnd is now vss, because
+ngspice joins every node named gnd to node 0 in each subcircuit. The output network has the 8 ohm
+feed and the final load pull's load. With the ground in place and nothing retuned the amplifier
+oscillated, because the driver and the array share that inductance
+(`doc/failures/shared-core-ground.md`). pa_match_12 now steps down to the driver's base less than
+a conjugate match and carries a damper near 119 GHz, pa_match_23 carries a damper near 95 GHz, the
+output port's damper sits near 110 GHz, and the pre-driver's R_B and the port terminations are
+lighter.
 
-"Before" is the design of commit 1dfa1b5. Its op1db figures are the Results table's (the CI
-run of 2cccad2, same circuits). Its S-parameters and mu come from our own `signoff sim` runs of
-sparams and stability on 1dfa1b5, which agree with that table. "After" comes from `signoff sim`
-runs of sparams, stability, function, quiescent and compress on the retuned design. In every
-run pa_core was simulated from its extracted layout (capacitance only) and every other block from
-its schematic. mu is the worse of the two inductor loss forms.
+"Before" is the design of commit 1dfa1b5, without the ground inductance. Its op1db figures are
+those of the CI run of 2cccad2 (same circuits), and its S-parameters and mu come from `signoff sim`
+runs of sparams and stability on 1dfa1b5. "After" is the CI run of cb041e3 above. In every run
+pa_core was simulated from its extracted layout and every other block from its schematic.
 
 | Figure | Limit | typ before | typ after | slow_hot before | slow_hot after | slow_cold before | slow_cold after | fast_cold before | fast_cold after |
 |---|---|---|---|---|---|---|---|---|---|
-| op1db (dBm) | at least 2 | 7.32 | 8.11 | 4.30 | 4.23 | 5.15 | 5.38 | 9.88 | 10.80 |
-| s21_center (dB) | at least 13 | 22.79 | 20.42 | 16.05 | 13.05 | 21.33 | 17.61 | 28.61 | 27.25 |
-| s21_band (dB) | at least 10 | 22.17 | 17.84 | 14.82 | 10.59 | 20.48 | 14.75 | 28.07 | 24.90 |
-| s11_band (dB) | at most -8 | -14.75 | -15.20 | -21.94 | -14.65 | -15.57 | -13.86 | -11.30 | -9.54 |
-| s22_band (dB) | at most -5 | -11.28 | -9.37 | -11.69 | -11.33 | -13.55 | -12.51 | -10.55 | -5.70 |
-| mu | at least 1.05 | 1.196 | 1.163 | 1.152 | 1.099 | 1.176 | 1.104 | 1.139 | 1.114 |
+| op1db (dBm) | at least 2 | 7.32 | 8.50 | 4.30 | 4.32 | 5.15 | 5.35 | 9.88 | 11.0 |
+| s21_center (dB) | at least 13 | 22.79 | 20.9 | 16.05 | 13.5 | 21.33 | 18.3 | 28.61 | 27.4 |
+| s11_band (dB) | at most -8 | -14.75 | -16.0 | -21.94 | -15.1 | -15.57 | -14.7 | -11.30 | -9.84 |
+| s22_band (dB) | at most -5 | -11.28 | -7.88 | -11.69 | -9.94 | -13.55 | -12.2 | -10.55 | -5.29 |
+| mu | at least 1.05 | 1.196 | 1.15 | 1.152 | 1.09 | 1.176 | 1.09 | 1.139 | 1.17 |
 
-The other rows of the retuned design, from the same runs:
+The ground costs about 2.5 dB of S21 at slow_hot, which leaves 0.5 dB of margin there, and S22
+at fast_cold keeps 0.29 dB. The output network loses 0.98 to 1.26 dB from the array to the port,
+within the 1.5 dB that the architecture budgets.
 
-| Figure | Limit | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| nyquist encirclements | at most 0 | 0 | 0 | 0 | 0 |
-| gain_tran (dB) | at least 13 | 20.37 | 13.00 | 17.55 | 27.19 |
-| vc_peak at 1.32 V (V) | at most 1.6 | 1.489 | 1.429 | 1.449 | 1.540 |
-| output network loss at P1dB (dB) | 1.5 in the architecture | 1.11 | 1.26 | 1.23 | 0.98 |
-| driver collector crest at 1.32 V (V) | 1.6 in the architecture | 1.594 | 1.489 | 1.509 | 1.675 |
-| pdc_quiescent (mW) | at most 50 at typ | 48.17 | | | |
-
-op1db_mismatch over the eight samples at typ is 7.87 dBm at worst. The network loss at 1.32 V is
-the same as at each corner's own supply to 0.01 dB.
-
-Every locked row is met, with little margin at slow_hot (S21 13.05 dB, gain_tran 13.00 dB) and
-in S22 at fast_cold (-5.70 dB). Two figures are not met:
-
-- The driver's collector crest at fast_cold reaches 1.675 V, over the 1.6 V that the
-  architecture holds every collector to (1.53 V before). The output P1dB there rose by 0.9 dB,
-  and the driver swings with it. It is no locked row.
-- `make crossings` fails at the fast-transistor crossings: mu is 0.75 at passives_slow, 0.77 at
-  capacitors_typical and 0.39 at capacitors_slow, near 50 GHz, and the stability bench stops at
-  a phase jump near 100 GHz at those three. The shared ground inductance is the cause. In scratch
-  runs of an earlier cut, R_B of 135 ohm instead of 295 ohm moved these by 0.06 at most.
-
-The compress runs of typ, slow_cold and the mismatch samples used a search that stopped at
--9 dBm. slow_hot's input P1dB is now -7.8 dBm, so the search top is -6 dBm, and slow_hot and
-fast_cold were run with it (fast_cold's figures came out the same as with -9 dBm). A slow_hot
-compress run took 498 s of ngspice CPU. The model bench's sweeps share that top, and a
-`signoff sim` run of it at slow_hot and fast_cold gave evm of -38.1 and -35.3 dB, model_p1db of
-0.20 and 0.51 dB and oip3 of 12.1 and 17.6 dBm. It was not run at typ or slow_cold.
+- With the shorter power-down mirror the driver's input loop showed a narrow feature near
+  119 GHz at fast_cold in the series-loss form. At the stability bench's earlier 400 points a
+  decade it was a phase jump that the bench refuses, and at 12800 points a decade, without the
+  damper in pa_match_12, it counted two encirclements. The damper removes them, and the probes
+  now sweep at 12800 points a decade.
+- `make crossings` was run on the retuned design before the damper and before the finer sweep.
+  mu fell to 0.75 at passives_slow, 0.77 at capacitors_typical and 0.39 at capacitors_slow, near
+  50 GHz, where it had passed before the ground was carried. It was not run again, and it stands
+  in `signoff/pending` as crossings_stability.
+- slow_hot's input P1dB moved to -8.2 dBm, so the compress search and the model bench's sweeps
+  now stop at -6 dBm instead of -9 dBm. No corner stalled ngspice there in the run above.
 
 ## Behavioural model
 
@@ -143,26 +136,27 @@ schematic elsewhere), then judges it with 16-QAM and two tones. `doc/behavioural
 describes the fit, where it departs from the plan and why, and the slips that were tried as its
 planted fault. The datasheet lists the fitted parameters at every corner.
 
-| Model bench figure, run of 2cccad2 | typ | slow_hot | slow_cold | fast_cold |
+| Model bench figure, CI run of cb041e3 | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| output P1dB, transistors, model bench sweep (dBm) | 7.26 | 4.28 | 5.15 | 9.70 |
-| output P1dB, model (dBm) | 7.18 | 4.37 | 5.16 | 9.21 |
-| model against its own sweep, the model_p1db row (dB) | 0.09 | 0.09 | 0.01 | 0.49 |
-| model against the compress bench's op1db (dB) | 0.14 | 0.07 | 0.00 | 0.67 |
-| worst AM-AM miss over the fitted levels (dB) | 0.13 | 0.10 | 0.14 | 0.22 |
-| 16-QAM peak input against the input P1dB (dB) | -0.39 | -0.40 | -0.39 | -0.39 |
-| ngspice CPU of the three sweeps (s) | 199 | 236 | 200 | 233 |
+| output P1dB, transistors, model bench sweep (dBm) | 8.45 | 4.27 | 5.28 | 10.86 |
+| output P1dB, model, the model_op1db row (dBm) | 8.26 | 4.17 | 4.75 | 10.44 |
+| model against its own sweep, the model_p1db row (dB) | 0.18 | 0.10 | 0.53 | 0.43 |
+| worst AM-AM miss over the fitted levels (dB) | 0.10 | 0.04 | 0.18 | 0.18 |
+| ngspice CPU of the three sweeps (s) | 331 | 367 | 346 | 354 |
 
 The model bench holds each level 3 ns, against 2τ and 5τ in the compress bench, so its own P1dB
 reads up to 0.18 dB under the compress bench's (fast_cold). `make twotone` ran two tones 20 dB
 under the input P1dB through the transistors at typ on commit 31e7eb5, whose model bench code is
 that of the results' run. The transistors gave an OIP3 of 16.90 dBm and the model 17.48 dBm.
 
-No circuit slip that was tried pushes evm or model_p1db past its limit, so the planted fault that
-must move a model row stays open in `signoff/pending`. The slips that come nearest bias a stage
-near class B. Their gain expands in a way that the model's form cannot follow, so the bench stops
-without a figure, and even their own measured curves give an EVM of -26.1 dB at worst
-(scratch runs, in the behavioural model notes under "Why no slip fires").
+The planted model fault is a circuit slip that pulls the amplifier's P1dB, and with it the
+model's, under 2 dBm: pa_match_out's collector feed drawn 50 um wide instead of 200 um. The
+configuration holds the model's own output P1dB to the specification's 2 dBm as model_op1db,
+and the fault's entry fails that row. On a clean copy of commit 9122c73 the slip gave a model
+P1dB of 0.27 dBm at slow_hot and 1.21 dBm at slow_cold (scratch runs), and in the CI run of
+cb041e3 signoff counted it as caught, at 0.25 dBm at slow_hot with two corners under 2 dBm. No slip that was tried pushes evm or model_p1db past
+their limits, because the model is refitted to the faulty transistors (behavioural model
+notes, "The planted model fault").
 
 ## Output network and load pull
 
@@ -276,7 +270,7 @@ picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run
 | Bench | Form | What it runs | CPU of one run at typ | Budget in the architecture |
 |---|---|---|---|---|
 | sparams | deck and post | two AC runs from 1 to 130 GHz, `ricker_tx.sparams` | 2.2 s | 10 s |
-| stability | command | S-parameters and six interstage probes, each inductor loss form, `ricker_tx.stability_bench` | 3.1 s | 60 s |
+| stability | command | S-parameters and six interstage probes at 12800 points a decade, each inductor loss form, `ricker_tx.stability_bench` | 49 s at fast_cold | 60 s |
 | function | deck and post | 2 ns transient at -35 dBm, gain by FFT, `ricker_tx.function` | 5.4 s | 60 s |
 | quiescent | deck | 20 ns transient with no drive | 3.1 s | 30 s |
 | compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 342 to 492 s | 180 s |

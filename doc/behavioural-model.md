@@ -198,5 +198,6 @@ schematic elsewhere).
 
 The model follows the faulty transistors within 0.71 dB and misses 2 dBm at slow_hot and
 slow_cold, so model_op1db fails there, while evm and model_p1db stay met. The fast_cold run of
-the slip was not made before it was entered, and the [[fault]] entry reruns the row at every
-corner in CI.
+the slip was not made before it was entered. The [[fault]] entry reruns the row at every corner,
+and in the CI run of commit cb041e3 (with the 119 GHz damper in pa_match_12) signoff counted it as
+caught, with the model's P1dB at 0.25 dBm at slow_hot and two of the four corners under 2 dBm.

@@ -6,13 +6,14 @@ ricker-tx is a 61.5 GHz class-AB power amplifier for IHP SG13G2. It takes the mo
 from a 50 ohm source and drives a 50 ohm antenna port from a 1.2 V supply (1.08 to 1.32 V) over
 -20 to 85 C. Three common-emitter npn13G2 stages (4, 16 and 16 mA at idle) are biased from
 diode-connected npn13G2 references at 0.5 mA an emitter, which take their currents from an
-sg13_lv PMOS mirror of a 100 uA bench reference. The output array is fed through an 11 ohm rppd
-resistor whose drop grows with the rectified current, and the output network presents it about
-12 + j6 ohm, near a load that a transient load pull chose. The driver and output stages with
+sg13_lv PMOS mirror of a 100 uA bench reference. The output array is fed through an 8 ohm rppd
+resistor whose drop grows with the rectified current, and the output network presents it
+10.75 + j3.26 ohm, the load that a transient load pull chose. The driver and output stages with
 their references form pa_core, which is drawn, checked and extracted. All circuits are
-hand-written SPICE run in ngspice 45.
+hand-written SPICE run in ngspice 45. An `en` input, high for on, switches the whole amplifier
+off from pa_bias and wakes it within about 120 ns (see the notes "Power-down mode").
 
-The results, model figures and plots below come from the signoff run in `build/signoff/ricker_tx`, whose verdict was SIGNOFF PASS. Its report was written at 2026-12-22 05:27 UTC. The run was made from commit 2cccad2. Of the 16 input files that the run's report lists, 1 differ or are missing in that tree (`build/gds/pa_core.gds`).
+The results, model figures and plots below come from the signoff run in `build/signoff/ricker_tx`, whose verdict was SIGNOFF FAIL. Its report was written at 2026-12-22 20:58 UTC. The run was made from commit cb041e3. Of the 21 input files that the run's report lists, 2 differ or are missing in that tree (`build/gds/pa_core.gds`, `tests/faults/match_12_block_decimal.patch`).
 
 In that run pa_core was simulated from its extracted layout (capacitance only) and every other block from its schematic. signoff labels such rows "schematic", because not every block is extracted, so this datasheet labels them "extracted core, schematic elsewhere". The model rows judge the behavioural model.
 
@@ -24,9 +25,10 @@ In that run pa_core was simulated from its extracted layout (capacitance only) a
 | `rfout` | output | RF output into a 50 ohm load |
 | `vcc` | supply | 1.2 V nominal (1.08 to 1.32 V) |
 | `iref` | bias | a 100 uA reference current is sunk from this pin to ground |
-| `gnd` | ground | ground and substrate |
+| `en` | control | 1.2 V CMOS enable, high for on |
+| `vss` | ground | ground and substrate |
 
-Every testbench feeds vcc through 0.5 nH and 0.2 ohm (bond wire and pad), sinks the reference current through a source with 1 Mohm across it, and ends both RF ports in 50 ohm.
+Every testbench feeds vcc through 0.5 nH and 0.2 ohm (bond wire and pad), sinks the reference current through a source with 1 Mohm across it, drives en through 1 kohm, and ends both RF ports in 50 ohm.
 
 ## Operating conditions
 
@@ -43,21 +45,27 @@ Rows that are judged at another supply or over mismatch samples say so in the ro
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | typ, 8 samples | Unit | Source |
 |---|---|---|---|---|---|---|---|---|
-| s21_center | at least 13 | 22.8 | 16 | 21.3 | 28.6 |  | dB | extracted core, schematic elsewhere |
-| s21_band | at least 10 | 22.2 | 14.8 | 20.5 | 28.1 |  | dB | extracted core, schematic elsewhere |
-| s11_band | at most -8 | -14.7 | -21.9 | -15.6 | -11.3 |  | dB | extracted core, schematic elsewhere |
-| s22_band | at most -5 | -11.3 | -11.7 | -13.6 | -10.5 |  | dB | extracted core, schematic elsewhere |
-| mu | at least 1.05 | 1.2 | 1.15 | 1.18 | 1.14 |  |  | extracted core, schematic elsewhere |
+| s21_center | at least 13 | 20.9 | 13.5 | 18.3 | 27.4 |  | dB | extracted core, schematic elsewhere |
+| s21_band | at least 10 | 18.7 | 11.3 | 15.8 | 25.8 |  | dB | extracted core, schematic elsewhere |
+| s11_band | at most -8 | -16 | -15.1 | -14.7 | -9.84 |  | dB | extracted core, schematic elsewhere |
+| s22_band | at most -5 | -7.88 | -9.94 | -12.2 | -5.29 |  | dB | extracted core, schematic elsewhere |
+| mu | at least 1.05 | 1.15 | 1.09 | 1.09 | 1.17 |  |  | extracted core, schematic elsewhere |
 | nyquist | at most 0 | 0 | 0 | 0 | 0 |  |  | extracted core, schematic elsewhere |
-| op1db | at least 2 | 7.32 | 4.3 | 5.15 | 9.88 |  | dBm | extracted core, schematic elsewhere |
-| vc_peak | at most 1.6 | 1.48 | 1.45 | 1.46 | 1.52 |  | V | extracted core, schematic elsewhere |
-| pdc_quiescent | at most 50 | 48.1 |  |  |  |  | mW | extracted core, schematic elsewhere |
-| pae (stretch) | at least 6 | 8.7 |  |  |  |  | % | extracted core, schematic elsewhere |
-| gain_tran | at least 13 | 22.8 | 16 | 21.3 | 28.6 |  | dB | extracted core, schematic elsewhere |
-| op1db_mismatch | at least 2 |  |  |  |  | 7.1 | dBm | extracted core, schematic elsewhere |
-| evm | at most -22 | -38.3 | -38.7 | -38.4 | -37.8 |  | dB | model |
-| model_p1db | at most 1 | 0.0875 | 0.0857 | 0.0112 | 0.488 |  | dB | model |
-| oip3 (stretch) | at least 10 | 17.5 | 14.9 | 15.6 | 19.5 |  | dBm | model |
+| op1db | at least 2 | 8.5 | 4.32 | 5.35 | 11 |  | dBm | extracted core, schematic elsewhere |
+| vc_peak | at most 1.6 | 1.5 | 1.43 | 1.45 | 1.54 |  | V | extracted core, schematic elsewhere |
+| pdc_quiescent | at most 50 | 48.5 |  |  |  |  | mW | extracted core, schematic elsewhere |
+| pae (stretch) | at least 6 | 10.3 |  |  |  |  | % | extracted core, schematic elsewhere |
+| gain_tran | at least 13 | 20.8 | 13.5 | 18.3 | 27.3 |  | dB | extracted core, schematic elsewhere |
+| op1db_mismatch | at least 2 |  |  |  |  | 8.11 | dBm | extracted core, schematic elsewhere |
+| evm | at most -22 | -37.4 | -37.9 | -36.9 | -36.1 |  | dB | model |
+| model_p1db | at most 1 | 0.182 | 0.0951 | 0.529 | 0.426 |  | dB | model |
+| oip3 (stretch) | at least 10 | 17.4 | 13.1 | 11.8 | 17 |  | dBm | model |
+| model_op1db | at least 2 | 8.26 | 4.17 | 4.75 | 10.4 |  | dBm | model |
+| pd_current | at most 10 | 1.21 | 1.16 | 1.08 | 1.34 |  | uA | extracted core, schematic elsewhere |
+| wake_up | at most 200 | 86.7 | 115 | 94.4 | 53.5 |  | ns | extracted core, schematic elsewhere |
+| shut_down | at most 200 | 14.8 | 20.3 | 19.6 | 10.5 |  | ns | extracted core, schematic elsewhere |
+| pd_isolation | at most -30 | -29.1 | -30.3 | -29.1 | -28.3 |  | dB | extracted core, schematic elsewhere |
+| mode_peak | at most 1.6 |  |  |  | 1.55 |  | V | extracted core, schematic elsewhere |
 
 Where a row is judged at another supply or over samples, the worst value is shown. A blank cell is a corner at which the row is not judged, and "not measured" is a row that the run did not produce.
 
@@ -78,6 +86,12 @@ Where a row is judged at another supply or over samples, the worst value is show
 | evm | EVM, 2 GBd 16-QAM, RRC 0.25, 6 dB below P1dB, no predistortion, model |
 | model_p1db | model against transistors, output P1dB, absolute difference |
 | oip3 | OIP3, model |
+| model_op1db | output P1dB of the fitted behavioural model at 61.5 GHz |
+| pd_current | vcc current with en low and IREF off, transistors |
+| wake_up | time from en rising until the idle supply current stays within 2% of its final value, transistors |
+| shut_down | time from en falling until the vcc current stays under 10 uA, transistors |
+| pd_isolation | S21 from 58 to 65 GHz with en low, transistors |
+| mode_peak | output collector peak through wake-up and shut-down with the input P1dB drive applied, transistors, at vdd = 1.32 |
 
 ## Gain and AM-PM
 
@@ -94,26 +108,26 @@ The model is memoryless. Its AM-AM is Rapp's with a third-order term, A_out = g�
 | Parameter | Unit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | vdd0 | V | 1.2 | 1.08 | 1.08 | 1.32 |
-| gain (g0) | V/V | 13.7 | 6.32 | 11.6 | 26.9 |
-| gain_per_volt (g1) | 1/V | 5.38 | 3.38 | 7.72 | 9.52 |
-| saturation_v (s0) | V | 3.33 | 1.95 | 4.28 | 1.88 |
-| saturation_per_volt (s1) | V/V | 15.4 | 1.03 | 2.31 | 2.48 |
-| smoothness (p) |  | 1.39 | 11 | 13.1 | 1.69 |
-| cubic_per_v2 (k3) | 1/V² | -29.4 | -12.6 | -35.5 | -52.6 |
-| alpha_rad_per_v2 (α) | rad/V² | 17.5 | 3.07 | 10.3 | 85.2 |
-| beta_per_v2 (β) | 1/V² | 1.11e+03 | 163 | 164 | 5.61e+03 |
-| input_limit_v (A_max) | V | 0.0891 | 0.112 | 0.0708 | 0.0562 |
+| gain (g0) | V/V | 11 | 4.74 | 8.22 | 23.3 |
+| gain_per_volt (g1) | 1/V | 5 | 3.01 | 8.6 | 10.4 |
+| saturation_v (s0) | V | 2.02 | 1.8 | 3.59 | 1.88 |
+| saturation_per_volt (s1) | V/V | 9.45 | 1.8 | 4.88 | 1.97 |
+| smoothness (p) |  | 4.21 | 0.858 | 0.637 | 2.04 |
+| cubic_per_v2 (k3) | 1/V² | -15.5 | -2.57 | -6.44 | -30.4 |
+| alpha_rad_per_v2 (α) | rad/V² | 16.5 | 2.04 | 10 | 119 |
+| beta_per_v2 (β) | 1/V² | 245 | 97 | 124 | 1.12e+03 |
+| input_limit_v (A_max) | V | 0.112 | 0.141 | 0.112 | 0.0708 |
 
 | Figure | Unit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| EVM at 6 dB under P1dB, model | dB | -38.3 | -38.7 | -38.4 | -37.8 |
-| output P1dB, model against transistors | dB | 0.0875 | 0.0857 | 0.0112 | 0.488 |
-| output P1dB, transistors | dBm | 7.26 | 4.28 | 5.15 | 9.7 |
-| output P1dB, model | dBm | 7.18 | 4.37 | 5.16 | 9.21 |
-| small-signal gain, transistors | dB | 22.8 | 16 | 21.3 | 28.6 |
-| OIP3, model | dBm | 17.5 | 14.9 | 15.6 | 19.5 |
+| EVM at 6 dB under P1dB, model | dB | -37.4 | -37.9 | -36.9 | -36.1 |
+| output P1dB, model against transistors | dB | 0.182 | 0.0951 | 0.529 | 0.426 |
+| output P1dB, transistors | dBm | 8.45 | 4.27 | 5.28 | 10.9 |
+| output P1dB, model | dBm | 8.26 | 4.17 | 4.75 | 10.4 |
+| small-signal gain, transistors | dB | 20.8 | 13.5 | 18.3 | 27.3 |
+| OIP3, model | dBm | 17.4 | 13.1 | 11.8 | 17 |
 
-The constellation below is the typical corner's 16-QAM signal through the model at the EVM drive, with the best complex gain removed (EVM -38.3 dB).
+The constellation below is the typical corner's 16-QAM signal through the model at the EVM drive, with the best complex gain removed (EVM -37.4 dB).
 
 ![16-QAM constellation](datasheet_constellation.png)
 
@@ -132,6 +146,12 @@ The two-port comes from two AC runs of the amplifier from 1 to 130 GHz (extracte
 
 ![S-parameters](datasheet_sparams.png)
 
+## Power-down
+
+en is a 1.2 V CMOS input, high for on. With en low the mirror's gate line is pulled to its rail and every reference node to vss, and the bias reference current is expected to be off with it. The wake bench raises en through 1 kohm with 100 ps edges and ramps the reference current with it over 1 ns, with no drive. The plot shows the vcc current from that run at each corner (extracted core, schematic elsewhere). The pd_current, wake_up, shut_down, pd_isolation and mode_peak rows above are the project's own.
+
+![Wake-up and shut-down](datasheet_wake.png)
+
 ## Load pull and core
 
 The load-pull contours were drawn by `make loadpull` from the output stage alone on its schematic, and the README's section Output network and load pull names the run. The picture of the drawn core was made by `make layout-png` from `layout/pa_core.py`.
@@ -146,8 +166,7 @@ These rows stand in `signoff/pending`. Each is still run and printed.
 
 | Item | Reason |
 |---|---|
-| `model_fault` | no circuit slip tried pushes evm or model_p1db past its limit: twenty-three slips on clean copies gave evm from -53 to -36.8 dB and model_p1db up to 0.71 dB, or stopped the model bench, which signoff does not count as a caught fault; the near-class-B slips that stop it (output mirror with two units, pre-driver or driver mirror with one) give -26.1 dB at worst when the EVM is run through their own measured curves, so no model that follows them reaches the -22 dB limit either |
-| `core_wiring` | the core's ground connection carries no inductance in any netlist, because ngspice joins every net named gnd to node 0 inside each subcircuit, so an inductor at the core's gnd port is shorted; the drawn ground bars are estimated at about 3 pH |
-| `network_loss` | the output network loses 1.52 dB from the array to the port at slow_hot and 1.32 V, over the 1.5 dB that the architecture budgets; every other corner is at 1.17 to 1.47 dB |
-| `pdc_margin` | quiescent power at typ is 48.1 mW, 1.9 mW under the specification's 50 mW, and twelve scratch mismatch samples spread it from 44.2 to 52.4 mW; the row judges the nominal corner, which is met, and no power has been taken out yet |
-| `loadpull_load` | the output network was designed for an intermediate load pull run (11 ohm feed, 12.6 + j4.0 ohm) and presents 12.1 + j6.3 ohm at typ; the final run chose the 8 ohm feed at 10.75 + j3.26 ohm, 0.27 dB more at slow_hot for the stage alone, and the network has not been moved to it |
+| `ricker_tx:spec:pd_isolation` | with en low the off stages still pass -28.3 to -30.3 dB (CI run of cb041e3) through their collector-base capacitance and the tuned matches; of three recorded attempts a 10 um shunt switch at the pre-driver base met the row at -33 dB but put two encirclements on the driver's input loop near 119 GHz at fast_cold, see doc/failures/power-down-isolation.md |
+| `pdc_margin` | quiescent power at typ is 48.5 mW, 1.5 mW under the specification's 50 mW, and twelve scratch mismatch samples of an earlier mirror spread it from 44.2 to 52.4 mW; the row judges the nominal corner, which is met, and no power has been taken out yet |
+| `driver_peak` | the driver's collector crest at the P1dB drive reaches 1.66 V at fast_cold and 1.32 V, over the 1.6 V that the architecture holds every collector to, since the core's ground retune raised op1db there to 11 dBm; no locked row judges it |
+| `crossings_stability` | with the core's ground carried, mu falls to 0.39 to 0.77 at the capacitor and passive crossing corners of make crossings (schematic matches, extracted core), which passed before the retune |

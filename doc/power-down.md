@@ -84,34 +84,37 @@ points raised on the plan were handled as follows.
 
 ## Figures
 
-The figures come from `signoff sim signoff/ricker_tx.toml BENCH --corner CORNER` runs of the
-schematic with pa_core from its extracted layout (capacitance only), on the committed
-pa_bias. The benches drive en through 1 kohm with 100 ps edges and ramp IREF with it over 1 ns.
-The figures are read from each run's raw file by `ricker_tx.power_down`.
+The figures come from the CI run of commit cb041e3 (the README's Results), on the design with
+the core's ground carried and the retuned matches, with pa_core from its extracted layout
+(capacitance only) and every other block from its schematic. The benches drive en through
+1 kohm with 100 ps edges and ramp IREF with it over 1 ns. The figures are read from each run's
+raw file by `ricker_tx.power_down`.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | pd_current | at most 10 uA | 1.21 | 1.16 | 1.08 | 1.34 |
-| wake_up | at most 200 ns | 86.9 | 115.1 | 94.7 | 54.4 |
-| shut_down | at most 200 ns | 14.1 | 21.0 | 19.7 | 10.3 |
-| pd_isolation | at most -30 dB | -25.2 | -25.3 | -24.2 | -26.8 |
-| mode_peak | at most 1.6 V | | | | 1.520 at 1.32 V |
+| wake_up | at most 200 ns | 86.7 | 115 | 94.4 | 53.5 |
+| shut_down | at most 200 ns | 14.8 | 20.3 | 19.6 | 10.5 |
+| pd_isolation | at most -30 dB | -29.1 | -30.3 | -29.1 | -28.3 |
+| mode_peak | at most 1.6 V | | | | 1.548 at 1.32 V |
 
 - pd_current is mostly the bench's own 1 Mohm across the IREF source, which the pull-up holds at
-  the rail (vdd / 1 Mohm). The amplifier's own leakage is under 0.8 uA even at ff, 85 C and
-  1.32 V.
-- The idle supply current that wake_up settles to is 40.30 mA at typ, 37.85 mA at slow_hot,
-  37.19 mA at slow_cold and 42.89 mA at fast_cold, each taken from the last 100 ns of the same
+  the rail (vdd / 1 Mohm). The amplifier's own leakage was under 0.8 uA even at ff, 85 C and
+  1.32 V in a scratch run of the first power-down cut.
+- The idle supply current that wake_up settles to is 40.39 mA at typ, 37.91 mA at slow_hot,
+  37.26 mA at slow_cold and 43.02 mA at fast_cold, each taken from the last 100 ns of the same
   run's 600 ns on-phase and checked to have moved less than 0.2% from the 100 ns before.
-- pd_isolation is missed at every corner. The off stages still couple base to collector through
-  their own capacitance, and nothing in pa_bias can change that (see the failure note
-  "Isolation with en low"). The row is listed in `signoff/pending`.
-- mode_peak applies the input P1dB drive at fast_cold and 1.32 V (-17.8 dBm, from the compress
-  bench at that corner on this pa_bias, which gave -17.81 dBm) before en rises and keeps it
-  through shut-down. The supply current passes 50 mA within 10 ns of en rising, carried by the
-  drive, and the collector peak rises steadily to its settled 1.520 V, against the 1.517 V that
-  compress gives at P1dB. No peak during the wake-up or the shut-down exceeds the settled one.
-  The same compress run gave an output P1dB of 9.85 dBm, as before the change.
+- pd_isolation is missed at three corners. The off stages still couple base to collector through
+  their own capacitance, and nothing in pa_bias can change that. The failure note "Isolation with
+  en low" records three attempts, and the row is listed in `signoff/pending`.
+- mode_peak applies -15.1 dBm, 0.2 dB over the input P1dB that the same CI run's compress bench
+  found at fast_cold and 1.32 V (-15.32 dBm), before en rises and keeps it through shut-down.
+  The collector peaks at 1.548 V 11.6 ns after en rises, while the bias is still coming up,
+  against the 1.541 V that compress gives at P1dB.
+- With en high and IREF absent the boost would see a probe current under its trip point and pull
+  the gate line down until the outputs reach about half their current, so the stages would idle
+  near half current instead of off. The benches always gate IREF with en, as the chip's
+  reference generator does.
 
 Both the wake bench and the mode_peak bench leave the supply current against time as a CSV in
 their run folders (`wake_current.csv` on a 0.5 ns grid, `mode_current.csv` averaged over each
@@ -145,12 +148,8 @@ The mirror's |Vdsat| at slow_cold is 0.135 V, as before, against 0.168 V of Vsd.
 
 ## Not run
 
-- wake, mode_peak and isolation at the crossing corners, and any of the new rows over
+- wake, mode_peak and isolation at the crossing corners, and any of the power-down rows over
   mismatch samples.
 - mode_peak at any corner but fast_cold and 1.32 V.
 - The whole amplifier at skewed MOS corners (sf, fs). Only pa_bias alone ran there.
-- compress, function, model and the other CI benches at every corner with the new mirror.
-  sparams ran at the four CI corners (every S-parameter row within 0.15 dB of the README's
-  Results table), stability at typ and fast_cold (mu 1.196 and 1.141, no encirclement), quiescent at typ
-  (48.4 mW), and compress at fast_cold and 1.32 V only.
 - pa_bias has no layout, so no figure here is from an extracted pa_bias.
