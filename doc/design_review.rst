@@ -433,5 +433,5 @@ The circuits follow the revised plan with these differences.
   0.61 in the series-loss form, so their loading is part of the amplifier's stability margin and
   they stay. The figures are from the six-unit driver, before it moved to 16 mA.
 
-These changes had the review above. Quiescent power at typ is 48.1 mW against the specification's 50 mW, from the run that the README's
+These changes had the review above. Quiescent power at typ is 48.5 mW against the specification's 50 mW, from the run that the README's
 results table names.

@@ -247,6 +247,16 @@ def nominal_sweep(sweeps, vdd, where="model"):
     return found[0]
 
 
+def _finite_numbers(fields, count, where):
+    try:
+        values = [float(value) for value in fields]
+    except ValueError:
+        raise DatasheetError(f"{where}: {fields} is not {count} numbers") from None
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise DatasheetError(f"{where}: {fields} is not {count} finite numbers")
+    return values
+
+
 def read_constellation(path):
     path = Path(path)
     if not path.is_file():
@@ -260,13 +270,7 @@ def read_constellation(path):
         for record in reader:
             if not record:
                 continue
-            try:
-                values = [float(value) for value in record]
-            except ValueError:
-                raise DatasheetError(f"{path} line {reader.line_num}: {record} is not four numbers") from None
-            if len(values) != 4 or not all(math.isfinite(value) for value in values):
-                raise DatasheetError(f"{path} line {reader.line_num}: {record} is not four finite numbers")
-            points.append(values)
+            points.append(_finite_numbers(record, 4, f"{path} line {reader.line_num}"))
     if len(points) < 16:
         raise DatasheetError(f"{path}: {len(points)} symbols, fewer than one of each 16-QAM point")
     return np.array(points)
@@ -283,13 +287,7 @@ def read_wake(run, corner):
         raise DatasheetError(f"{path}: no {','.join(WAKE_COLUMNS)} header")
     points = []
     for number, line in rows[1:]:
-        try:
-            values = [float(value) for value in line.split(",")]
-        except ValueError:
-            raise DatasheetError(f"{path} line {number}: {line!r} is not two numbers") from None
-        if len(values) != 2 or not all(math.isfinite(value) for value in values):
-            raise DatasheetError(f"{path} line {number}: {line!r} is not two finite numbers")
-        points.append(values)
+        points.append(_finite_numbers(line.split(","), 2, f"{path} line {number}"))
     if len(points) < 2:
         raise DatasheetError(f"{path}: fewer than two points")
     return np.array(points)

@@ -92,7 +92,7 @@ cannot decide still fails, as it should.
 ## RF MIM run
 
 `make rfcmim` writes copies of the circuits into `build/rfcmim/` with the RF-path capacitors as
-the kit's cap_rfcmim, with its substrate terminal on gnd. These are the DC blocks and shunt
+the kit's cap_rfcmim, with its substrate terminal on the ground net (gnd at the time, vss now). These are the DC blocks and shunt
 capacitors of the four matches, the 2f0 trap capacitor and the eight ballast bypasses. It then
 runs sparams and function at typ on `benches/rfcmim.toml`, which points the schematics at those
 copies, and on the plain circuits, and prints the differences (`ricker_tx.rfcmim compare`). Both
