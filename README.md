@@ -64,8 +64,9 @@ Every row is met at every corner except pd_isolation, which is listed in `signof
 its three recorded attempts. In that run both planted faults of the drawn core and the
 amplifier were caught, but the pa_match_12 fault's patch no longer applied to the retuned
 match, so signoff stopped with an error there and the verdict was SIGNOFF FAIL. The patch was
-rewritten against the retuned match and checked by hand on a copy (S21 at 61.5 GHz fell to
--20.1 dB at typ and -15.5 dB at fast_cold), and the next `.ci/run` judges it.
+rewritten against the retuned match, and the `.ci/run` of the next commit, b96f2b3, caught both
+faults. That run's figures are the same as the table's, and its verdict was SIGNOFF OPEN, with
+pd_isolation the one open item.
 
 The compress bench also prints these figures at each corner's P1dB, in the same run.
 
