@@ -155,13 +155,11 @@ def write_current(path, source, time, current):
 
 
 def band_max_s21_db(network):
-    frequency = network.f
-    low, high = sparams.BAND
-    tolerance = sparams.GRID_TOLERANCE
-    if frequency[0] > low + tolerance or frequency[-1] < high - tolerance:
-        raise PowerDownError("the sweep does not cover the band")
-    band = (frequency >= low - tolerance) & (frequency <= high + tolerance)
-    return float(np.max(20 * np.log10(np.abs(network.s[band, 1, 0]))))
+    try:
+        band = sparams._span(network.f, *sparams.BAND, "band")
+    except sparams.SParameterError as error:
+        raise PowerDownError(str(error)) from error
+    return float(np.max(sparams._db(network.s[band, 1, 0])))
 
 
 # COMMAND

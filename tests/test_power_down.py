@@ -178,13 +178,21 @@ def test_period_means_remove_the_carrier():
 
 # ISOLATION
 
-def test_known_isolation(tmp_path, capsys):
-    frequency = np.linspace(58e9, 65e9, 15)
-    s21 = 10 ** (np.linspace(-45, -35, 15) / 20)
+def write_isolation(folder, frequency, s21):
     # a matched two-port: each port sits at half the EMF, the far port at half S21
-    write(tmp_path / "sp1.raw", ["frequency", "v(p1)", "v(p2)"],
+    write(folder / "sp1.raw", ["frequency", "v(p1)", "v(p2)"],
           [frequency, np.full(15, 0.5 + 0j), s21 / 2 + 0j], complex_values=True)
-    write(tmp_path / "sp2.raw", ["frequency", "v(p1)", "v(p2)"],
+    write(folder / "sp2.raw", ["frequency", "v(p1)", "v(p2)"],
           [frequency, s21 / 2 + 0j, np.full(15, 0.5 + 0j)], complex_values=True)
+
+
+def test_known_isolation(tmp_path, capsys):
+    write_isolation(tmp_path, np.linspace(58e9, 65e9, 15), 10 ** (np.linspace(-45, -35, 15) / 20))
     assert power_down.main(["isolation", str(tmp_path)]) == 0
     assert "s21_off_max_db = -35" in capsys.readouterr().out
+
+
+def test_isolation_sweep_short_of_the_band_fails(tmp_path, capsys):
+    write_isolation(tmp_path, np.linspace(58e9, 64e9, 15), np.full(15, 0.01))
+    assert power_down.main(["isolation", str(tmp_path)]) == 1
+    assert "does not cover the band" in capsys.readouterr().err
