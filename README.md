@@ -274,8 +274,8 @@ picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run
 | stability | command | S-parameters and six interstage probes at 12800 points a decade, each inductor loss form, `ricker_tx.stability_bench` | 49 s at fast_cold | 60 s |
 | function | deck and post | 2 ns transient at -35 dBm, gain by FFT, `ricker_tx.function` | 5.4 s | 60 s |
 | quiescent | deck | 20 ns transient with no drive | 3.1 s | 30 s |
-| compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 342 to 492 s | 180 s |
-| model | command | staircase sweeps at vdd and vdd ± 5%, the model's fit, EVM and OIP3, `ricker_tx.model_bench` | 199 s | about 360 s |
+| compress | command | staircase drive sweep, `ricker_tx.compress_bench` | 557 s | 180 s |
+| model | command | staircase sweeps at vdd and vdd ± 5%, the model's fit, EVM and OIP3, `ricker_tx.model_bench` | 331 s | about 360 s |
 | pd_current | deck and post | 300 ns transient with en low and IREF off, `ricker_tx.power_down pd` | 1.9 s | none |
 | wake | deck and post | 850 ns transient without drive over one en cycle, `ricker_tx.power_down wake` | 99 s | none |
 | isolation | deck and post | two AC runs from 58 to 65 GHz with en low, `ricker_tx.power_down isolation` | 1.9 s | none |
@@ -286,14 +286,14 @@ picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run
 The first four times are the user and system CPU of `signoff sim ... --corner typ --samples 0`
 on one thread, with the extracted core, and so are the four power-down benches'. The compress, model, two-tone
 and load pull times are the ngspice CPU that their scripts print. Over the sixteen compress runs
-of the results' `signoff run` they were 340 to 522 s (522 s at slow_hot), so a compress run is
-over its budget by 89 to 190%. It holds two reference levels and about eight grid levels for
+of the results' `signoff run` they were 516 to 746 s (746 s at slow_hot), so a compress run is
+over its budget by 187 to 314%. It holds two reference levels and about eight grid levels for
 11 ns each, and the two levels around P1dB for 26 ns, at a step of T/64. The model bench took
-199 to 236 s a corner in the same run, within the architecture's six CPU minutes, and the
+331 to 367 s a corner in the same run, at the architecture's six CPU minutes, and the
 two-tone run of commit 31e7eb5 took 239 s. The rows of
-the whole `signoff run signoff/ricker_tx.toml` took 1032 s of wall time on 8 cores, most of it the
+the whole `signoff run signoff/ricker_tx.toml` took 1770 s of wall time on 8 cores, most of it the
 sixteen compress runs (four corners, three more at 1.32 V, eight mismatch samples, and fast_cold
-once more at 1.32 V, which is its own supply), and `.ci/run` took 18.4 minutes in all.
+once more at 1.32 V, which is its own supply), and `.ci/run` took 37 minutes in all. The model fault's reruns and the power-down benches are part of that.
 
 Every bench feeds vcc through 0.5 nH and 0.2 ohm, sinks IREF through a 100 uA source with
 1 Mohm across it, drives `rfin` from a 50 ohm source whose envelope ramps over 100 ps, loads
