@@ -7,7 +7,7 @@ xbias iref en ib_pre ib_drv ib_out vcc vss pa_bias
 xmatch_in rfin pre_b vss pa_match_in
 xpredriver pre_b pre_c ib_pre pre_vss pa_predriver
 xmatch_12 pre_c drv_b vcc vss pa_match_12
-xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out core_vss pa_core
+xcore core_drv_b core_drv_c core_out_b core_out_c ib_drv ib_out core_vss core_drv_vss pa_core
 xmatch_23 drv_c out_b vcc vss pa_match_23
 xmatch_out out_c rfout vcc vss pa_match_out
 
@@ -18,7 +18,8 @@ xwire_drv_b drv_b core_drv_b ind_q15 l=9p        ; driver base strap, bar and bu
 xwire_drv_c core_drv_c drv_c ind_q15 l=5p        ; driver collector trunk and tap
 xwire_out_b out_b core_out_b ind_q15 l=20p       ; array base feed from the bottom edge
 xwire_out_c core_out_c out_c ind_q15 l=16p       ; symmetric collector trunk and tap
-xwire_vss core_vss vss ind_q15 l=3p              ; ground bars to the three ties, all strapped to the plane
+xwire_vss core_vss vss ind_q15 l=2.6p           ; array's plates and bars to its two ties
+xwire_drv_vss core_drv_vss vss ind_q15 l=0.4p   ; driver's emitter stacks and bars to its four ties
 
 * PRE-DRIVER GROUND
 * The pre-driver is not drawn. Its two Nx=4 units would sit in one row with each emitter

@@ -291,7 +291,9 @@ G.box("M3", bar)
 G.box("M3", Box(-nm(BLOCK_GAP), YC - nm(FEED_W) // 2, x_bar, YC + nm(FEED_W) // 2))
 G.label("drv_b", "M3", -nm(BLOCK_GAP) + 100, YC)
 
-# ground bars on the outer sides (Metal5 and TopMetal1) and the Metal5 bar that joins them at the right end
+# ground bars on the outer sides (Metal5 and TopMetal1) and the Metal5 bar that joins them at the right end.
+# This is drv_vss, the driver's own return, drawn on metal only: a substrate tie under it would join it
+# to the array's vss through the substrate, which the extraction takes as one node.
 gnd_right_d = Box(drv_right + nm(0.5), 0, drv_right + nm(0.5) + nm(GND_W), 0)
 for row, y in ((0, Y0), (1, Y1)):
     f = Frame(0, y, flip=bool(row))
@@ -299,9 +301,11 @@ for row, y in ((0, Y0), (1, Y1)):
     f.box("M5", bar_box)
     tm1 = f.box("TM1", Box(x_bar, gb_d.bottom, drv_right, gb_d.top))
     f.cuts("M5", "TM1", tm1)
-    for k in range(drv_cols - 1):
-        ptap(f, drv_x[k] + q_drv.bbox().right + nm(DRV_COL_GAP) // 2, gb_d.center().y)
 G.box("M5", Box(gnd_right_d.left, Y0 + gb_d.bottom, gnd_right_d.right, Y1 - gb_d.bottom))
+drv_ties = [drv_x[k] + q_drv.bbox().right + nm(DRV_COL_GAP) // 2 for k in range(0, drv_cols - 1, 2)]
+for row, y in ((0, Y0), (1, Y1)):
+    for x in drv_ties:                               # one tie between each pair of units
+        Frame(0, y, flip=bool(row)).label("drv_vss", "TM1", x, gb_d.center().y)
 
 # collector trunk and drv_c, from the trunk's centre up over the upper row
 trunk_d = collector_trunk(drv_x[0] + Cd.left, drv_x[-1] + Cd.right, [(x + Cd.left, x + Cd.right) for x in drv_x])
@@ -344,7 +348,8 @@ f.cuts("M1", "M2", drb_top)
 f.box("M2", Box(drb_top.left, Cq.bottom, Cq.right, Cq.top))
 f.stack(ib_pad, "M2", "M5")
 f.label("ib_drv", "M2", (Cq.left + Cq.right) // 2, (Cq.bottom + Cq.top) // 2)
-# reference capacitor under the driver, its bottom plate on the lower ground bar
+# reference capacitor under the driver, its bottom plate on the lower ground bar (drv_vss). It holds ib
+# still against the driver's own emitters; returned to vss it would put the array's ground on the bases.
 cd_x = (drv_x[0] + drv_right) // 2 - (dref_tm1.left + dref_tm1.right) // 2
 cd_y = gb_d.bottom - nm(1.2) - c_dref.bbox().top   # its plate's TopMetal1 and MIM clear of the bar's TopMetal1
 G.place(c_dref, cd_x, Y0 + cd_y)
@@ -452,17 +457,12 @@ G.label("out_b", "M4", x_mid, y_bottom + 300)
 for b in (gnd_left, gnd_right):
     G.box("M5", Box(b.left, Y0 + gb_o.bottom, b.right, Y1 - gb_o.bottom))
 G.label("vss", "M5", x_mid, Y0 + gb_o.bottom + nm(GND_W) // 2)          # ground ties: the middle of each outer bar
-G.label("vss", "M5", x_mid - nm(CHANNEL), Y1 - gb_o.bottom - nm(GND_W) // 2)
+G.label("vss", "M5", x_mid, Y1 - gb_o.bottom - nm(GND_W) // 2)
 
 # collector trunk and out_c, from the trunk's centre up through the channel
 trunk_o = collector_trunk(out_x[0] + C.left, out_x[-1] + C.right, [(x + C.left, x + C.right) for x in out_x])
 G.box("TM2", Box(x_mid - nm(OUT_TAP_W) // 2, trunk_o.top - 10, x_mid + nm(OUT_TAP_W) // 2, y_top))
 G.label("out_c", "TM2", x_mid, y_top - 500)
-
-# the driver's ground joins the array's through the driver's reference capacitor and the array's lower bar
-yj1, yj2 = Y0 + gb_o.bottom, Y0 + gb_o.top
-G.box("M5", Box(cap_d.right - nm(GND_W), min(yj1, cap_d.top - nm(1.0)), cap_d.right, max(yj2, cap_d.bottom + nm(1.0))))
-G.box("M5", Box(cap_d.right - nm(GND_W), yj1, gnd_left.right, yj2))
 
 # output reference after the lower row: R_B (b to ib), the reference transistor (ib, refb, refe) with its
 # ballast under it, and its base resistor; its capacitor above it
@@ -519,8 +519,6 @@ if cap_o.left + oref_tm1.left - trunk_o.right < TM1_SPACE:
 G.box("M5", Box(gnd_right.left, Y1 - gb_o.top, cap_o.right, Y1 - gb_o.bottom))
 G.box("M5", Box(cap_o.right - nm(GND_W), min(Y1 - gb_o.top, cap_o.top - nm(1.0)), cap_o.right, max(Y1 - gb_o.bottom, cap_o.bottom + nm(1.0))))
 
-G.label("vss", "TM1", x_mid_d, Y0 + gb_d.center().y)      # where the level above ties the driver's ground
-
 os.makedirs(os.path.dirname(OUT_FILE), exist_ok=True)
 ly.write(OUT_FILE)
 box = top.dbbox()
@@ -533,9 +531,13 @@ if max(box.width(), box.height()) > 200:
 # Partial self-inductance of a straight bar (Grover): L = 0.2 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l) pH,
 # l, w, t in um; stacked layers count as one bar as tall as the stack.
 # ---------------------------------------------------------------------------------------------------------
-T = {"M1M2": 1.45, "M3M4": 1.52, "M3": 0.49, "M4": 0.49, "M5": 0.49, "TM1": 2.0, "TM2": 3.0, "TM1TM2": 7.8}
+T = {"M1M2": 1.45, "M3M4": 1.52, "M3": 0.49, "M4": 0.49, "M5": 0.49, "TM1": 2.0, "TM2": 3.0, "TM1TM2": 7.8,
+     "M5TM1": 3.34}
 um = 1e-3
 Bo, Ec = (B.left + B.right) // 2, (E.left + E.right) // 2
+drv_emitters = [x + (Ed.left + Ed.right) // 2 for x in drv_x]
+tie_far = max(abs(drv_ties[0] - e) for e in drv_emitters[:2])     # the farther of the two, if they differ
+ballast_drop = t_lo.center().y - gb_o.center().y
 WIRES = [
     ("out_c", "tap leg", "TM2", y_top - 500 - trunk_o.top, OUT_TAP_W, 1),
     ("out_c", "trunk, centre to outer pillar", "TM1TM2", x_mid - (out_x[0] + (C.left + C.right) // 2), trunk_o.height() * um, 2),
@@ -550,7 +552,11 @@ WIRES = [
     ("drv_c", "trunk, centre to outer pillar", "TM1TM2", x_mid_d - (drv_x[0] + (Cd.left + Cd.right) // 2), trunk_d.height() * um, 2),
     ("vss", "array's lower bar, port to outer unit", "M5", x_mid - (out_x[0] + xe), gb_o.height() * um, 2),
     ("vss", "array's end bars, lower to upper bar", "M5", Y1 - Y0 - 2 * gb_o.center().y, gnd_left.width() * um, 2),
-    ("vss", "driver's emitter to its bar", "TM1", -gb_d.center().y, (Ed.right - Ed.left) * um, 1),
+    ("vss", "array's bar, tie to the inner unit", "M5", x_mid - (out_x[OUT_COLS // 2 - 1] + xe), gb_o.height() * um, 4),
+    ("vss", "array's bar, inner to outer unit", "M5", out_x[1] - out_x[0], gb_o.height() * um, 4),
+    ("vss", "bypass plate, ballast to the bar", "M5", ballast_drop, cap_box.width() * um, 8),
+    ("drv_vss", "driver's emitter to its bar", "TM1", -gb_d.center().y, (Ed.right - Ed.left) * um, 8),
+    ("drv_vss", "driver's bar, tie to each emitter beside it", "M5TM1", tie_far, GND_W, 4 * len(drv_ties)),
     ("emitter", "bypass feed, landing to the plate", "TM1", EMIT_TM1_TOP - 400 - cap_tm1.top, (cap_tm1.right - cap_tm1.left) * um, 1),
 ]
 
@@ -559,9 +565,19 @@ def partial_pH(length, width, thick):
     return 0.2 * length * (math.log(2 * length / (width + thick)) + 0.5 + 0.2235 * (width + thick) / length)
 
 
-print(f"{'net':7} {'wire':40} {'layers':7} {'l/um':>6} {'w/um':>6} {'L/pH':>6}  (parallel paths)")
+print(f"{'net':7} {'wire':44} {'layers':7} {'l/um':>6} {'w/um':>6} {'L/pH':>6}  (parallel paths)")
 for net, what, layers, length, width, paths in WIRES:
-    print(f"{net:7} {what:40} {layers:7} {length * um:6.1f} {width:6.1f} {partial_pH(length * um, width, T[layers]):6.1f}  {paths}")
+    print(f"{net:7} {what:44} {layers:7} {length * um:6.1f} {width:6.1f} {partial_pH(length * um, width, T[layers]):6.1f}  {paths}")
+
+# Lumped grounds, each segment weighted by the square of its share of the current. Each array row is
+# tied at its bar's centre: its four units return through their plates, and each half of the bar carries
+# two units' current to the inner unit and one unit's beyond. Each driver tie takes the two units beside it.
+pH = {what: partial_pH(length * um, width, T[layers]) for _, what, layers, length, width, _ in WIRES}
+array_row = (pH["bypass plate, ballast to the bar"] / 4 + pH["array's bar, tie to the inner unit"] / 2
+             + pH["array's bar, inner to outer unit"] / 8)
+drv_tie = pH["driver's emitter to its bar"] / 2 + pH["driver's bar, tie to each emitter beside it"] / 2
+print(f"vss     array's return, two rows tied at their centres: {array_row / 2:.2f} pH ({array_row:.2f} a row)")
+print(f"drv_vss driver's return, {2 * len(drv_ties)} ties: {drv_tie / (2 * len(drv_ties)):.2f} pH ({drv_tie:.2f} a tie)")
 
 if "--png" in sys.argv:
     import klayout.lay as lay

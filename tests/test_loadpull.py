@@ -214,6 +214,23 @@ def test_ground_wiring_may_be_absent_or_a_plain_element():
         == "lw vss core 2p"
 
 
+def test_ground_wiring_is_the_arrays_where_the_driver_has_its_own():
+    core = CORE.replace("ib_out vss\n", "ib_out vss drv_vss\n")
+    top = TOP.format(collector="xwire_out_c core_out_c out_c ind_q15 l=18p").replace(
+        "core_vss pa_core", "core_vss core_drv_vss pa_core").replace(
+        "xwire_vss core_vss vss ind_q15 l=2p\n",
+        "xwire_vss core_vss vss ind_q15 l=2p\nxwire_drv_vss core_drv_vss vss ind_q15 l=0.4p\n")
+    wiring = loadpull.core_wiring(top, core)
+    assert loadpull.wiring_element(wiring["vss"], "core", "vss") == "xw core vss ind_q15 l=2p"
+
+
+def test_project_circuits_give_the_core_wiring():
+    root = loadpull.ROOT
+    wiring = loadpull.core_wiring((root / loadpull.TOP).read_text(), (root / loadpull.CORE).read_text())
+    assert set(wiring) == {"c", "b", "vss"}
+    assert wiring["vss"] is not None
+
+
 @pytest.mark.parametrize("collector", [
     "",                                                       # missing
     "xwire_out_c core_out_c out_c ind_q15 l=18p\nxwire_out_c core_out_c out_c ind_q15 l=9p",

@@ -10,10 +10,12 @@ count, plate size). After each run it prints the wiring table below, so the figu
 
 ![pa_core](pa_core_layout.png)
 
-The core of commit 91838f9 (unchanged since 24080b5) is 198.2 um by 72.2 um, with signoff's `pa_core.area_um2` = 14298 and
-`pa_core.wiring_fF` = 308.4 fF. In the `signoff run signoff/pa_core.toml` that the README names, DRC found
-no error, LVS matched, the layout fault was caught, and the function bench's gain on the extracted core was
-22.8 dB at typ, 16.0 dB at slow_hot, 21.3 dB at slow_cold and 28.6 dB at fast_cold.
+The core is 198.2 um by 72.2 um, with signoff's `pa_core.area_um2` = 14298 and `pa_core.wiring_fF` =
+341.7 fF. The wiring figure rose from 308.4 fF when the driver's ground was split from the array's, because
+the 33.3 fF between drv_vss and vss now counts as wiring. In `signoff run signoff/pa_core.toml` on the split
+ground, DRC found no error, LVS matched 41 devices and 8 ports, the layout fault was caught, and the function
+bench's gain on the extracted core was 19.1 dB at typ, 13.1 dB at slow_hot, 17.6 dB at slow_cold and 23.9 dB
+at fast_cold. The matches had been tuned around the earlier shared ground, and were not retuned for this run.
 
 ## Floorplan
 
@@ -39,12 +41,19 @@ no error, LVS matched, the layout fault was caught, and the function bench's gai
   by a Metal3 bar at the left end, and drv_b enters at that bar's centre from the left edge. R_B, the Nx=2
   reference and its base resistor follow the lower row. The reference cmim lies under the driver, and its top
   plate (ib_drv) is reached by a TopMetal1 strap.
-- **Ground.** Metal5 bars run along the outer side of every row, with ptap1 substrate ties under them and the
-  bypass bottom plates merged into them. The array's bars are joined at both ends, and the driver's bars at its
-  right end. The driver reaches the array through its capacitor's plate and a Metal5 strip along the bottom.
-  vss is labelled at three ground ties: the middle of the array's lower bar, the middle of its upper bar, and
-  the driver's lower bar (TopMetal1). The level above is meant to strap its ground plane to every one of them
-  (see below).
+- **Ground.** The driver and the array return through two grounds that are drawn apart and tied to the
+  plane apart, so that they share no inductance. The array's return is vss. Metal5 bars run along the outer
+  side of each of its rows, with ptap1 substrate ties under them and the bypass bottom plates merged into
+  them, and the two bars are joined at both ends. The output reference's ballast and bypass return to them
+  too. vss is labelled at the middle of each bar, and since it holds every substrate tie, it is also the
+  substrate of both stages. The driver's return is drv_vss, on metal only. Its Metal5 and TopMetal1 bars
+  run along the outer side of each row and are joined at the right end, where the reference's emitter
+  lands. The reference's cmim has its bottom plate on the lower bar, so that it holds ib_drv still against the
+  driver's own emitters. Returned to vss, it would put the array's ground voltage on the driver's bases
+  through R_B. drv_vss is labelled on TopMetal1 in the gap between each pair of units, four ties in all.
+  No substrate tie lies under drv_vss. The extraction takes the substrate as one node, so a tie there would
+  join drv_vss to vss. The level above is meant to strap its ground plane to every tie of both nets (see
+  below).
 
 ## Wiring between the devices and the ports
 
@@ -52,7 +61,8 @@ All lengths are drawn lengths along the wire's centre, and all widths are drawn 
 partial self-inductance of a straight bar (Grover):
 L = 0.2 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l) pH, with l, w and t in um. Stacked layers count as one bar
 as tall as the stack. The thicknesses used are Metal1 0.42, Metal2 to Metal5 0.49, TopMetal1 2.0 and
-TopMetal2 3.0 um; Metal1+Metal2 counts as 1.45 um, Metal3+Metal4 as 1.52 and TopMetal1+TopMetal2 as 7.8.
+TopMetal2 3.0 um; Metal1+Metal2 counts as 1.45 um, Metal3+Metal4 as 1.52, Metal5+TopMetal1 as 3.34 and
+TopMetal1+TopMetal2 as 7.8.
 The return path is not in this formula, so where the return runs close by (substrate, ground bars), the
 loop inductance is lower. Read these figures as upper estimates, within about 30%.
 
@@ -71,7 +81,11 @@ loop inductance is lower. Read these figures as upper estimates, within about 30
 | drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 19.9 | 4.8 | 7.1 each |
 | vss | array's lower bar, tie to outer unit (2) | M5 | 31.6 | 3.6 | 20.6 each |
 | vss | array's end bars, lower to upper bar (2) | M5 | 52.2 | 4.2 | 37.9 each |
-| vss | driver emitter stack to its bar | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 |
+| vss | array's bar, tie to the inner unit (4) | M5 | 11.8 | 3.6 | 5.5 each |
+| vss | array's bar, inner to outer unit (4) | M5 | 19.7 | 3.6 | 11.1 each |
+| vss | bypass plate, ballast's lower end to the bar (8) | M5 | 16.6 | 18.7 | 4.3 each |
+| drv_vss | driver emitter stack to its bar (8) | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 each |
+| drv_vss | driver's bar, tie to each emitter beside it (8) | M5+TM1 | 6.6 | 3.0 | 1.9 each |
 
 To get one lumped value for each ind_q15 one level up, add the series segments to the tap point. Then add
 the distributed part (trunk, bar, buses), with each segment weighted by the square of the share of the
@@ -84,7 +98,8 @@ current that it carries, and with parallel branches divided. This gives the valu
 | xwire_out_b (array base feed) | 20 pH (feed 16.5, bar 1.1, buses 2.5) |
 | xwire_drv_b (driver base) | 9 pH; the final drawing gives 8.3 pH (strap 0.9, bar 1.3, buses 6.1) |
 | xwire_drv_c (driver collector) | 5 pH; the final drawing gives 4.8 pH (leg 3.1, trunk 1.7) |
-| xwire_vss (core ground) | 3 pH with all three ties strapped (bars 2, ties 1); the upper row sees 34 pH more if only the lower bar is tied |
+| xwire_vss (array's ground) | 2.6 pH with both ties strapped (5.2 pH a row: plates 1.1, bar 2.8 to the inner units and 1.4 beyond) |
+| xwire_drv_vss (driver's ground) | 0.4 pH with all four ties strapped (1.5 pH a tie: stacks 0.55, bar 0.95) |
 
 The driver's two values were taken before the gaps between its units were narrowed, and stay
 within the estimate's 30%. The array's base feed is the long one. The bypass capacitors on the rows' outer sides put the bottom edge
@@ -92,14 +107,39 @@ within the estimate's 30%. The array's base feed is the long one. The bypass cap
 capacitance, and the match was tuned with it in place.
 
 **The ground is carried.** Every cell's ground port is vss, and the benches tie vss to node 0, which stands for
-the chip's ground plane at the pads. The core's drawn ground is one net, so `xwire_vss` (3 pH) joins pa_core's
-vss to the plane and is the only element between the two. The driver and the array both return through it,
-which closes a loop from the array's current into the driver's input (`doc/failures/shared-core-ground.md`).
-pa_match_12 and pa_match_23 were retuned with it in place. The pre-driver is not drawn, so its own ground
-(`xwire_pre_vss`, 1.6 pH) is estimated for two Nx=4 units whose emitters are stacked onto a TopMetal1 bar tied
-at its centre. Because the lumped element is shared, it overstates the coupling that three ties strapped to
-the plane would give. A separate ground port for the driver would model the drawing more closely and remove
-most of the loop.
+the chip's ground plane at the pads. The core has two drawn grounds, so two ind_q15 carry them to the plane:
+`xwire_vss` (2.6 pH) for the array's return and the substrate, and `xwire_drv_vss` (0.4 pH) for the driver's.
+Nothing else lies between either port and the plane, and the two share no element. An earlier cut had one
+ground net carried as one 3 pH `xwire_vss`, through which both stages returned. That shared inductance closed
+a loop from the array's current into the driver's input (`doc/failures/shared-core-ground.md`), and
+pa_match_12 and pa_match_23 were retuned with it in place.
+
+Each value is read from the script's wiring table. The array's rows are alike. Each is tied at the middle of
+its bar, and each unit's current runs from the ballast's lower end along its bypass's bottom plate to the bar,
+then along the bar to the tie. The four plates are in parallel, each half of the bar carries two units'
+current to the inner unit, and one unit's beyond, which gives 5.2 pH a row and 2.6 pH for the two rows. Each
+driver tie takes the two units beside it, each through its emitter stack and 6.6 um of bar. That gives 1.5 pH
+a tie, and the four ties in parallel give 0.4 pH. The driver's reference returns its 1 mA at the right end
+of the bars, and its bypass returns the small RF current of ib_drv onto the lower bar. Both are left out.
+
+With nothing retuned, the split moved the crossing corners as follows. The figures come from
+`signoff sim benches/crossings.toml` (sparams at slow_hot, passives_fast and capacitors_slow, stability at
+capacitors_slow) with the extracted core, before and after the split.
+
+| Figure | one shared 3 pH | split, 2.6 and 0.4 pH |
+|---|---|---|
+| S21 at 61.5 GHz, slow_hot (dB) | 13.55 | 13.17 |
+| S21 at 61.5 GHz, passives_fast (dB) | 13.21 | 12.34 |
+| mu_min at capacitors_slow | 0.369 at 44.5 GHz | 1.060 at 42.5 GHz |
+| encirclements at capacitors_slow | 2 | 0 |
+
+The loop through the shared ground added gain along with the instability, and the matches were tuned with it,
+so the split costs gain until they are retuned. In scratch runs of the same sparams bench with xwire_vss at
+2.6 pH, S21 at slow_hot fell by about 0.2 dB for each pH on xwire_drv_vss (13.21 dB at 0.1 pH, 13.07 dB at
+1 pH, 12.65 dB at 3 pH).
+
+The pre-driver is not drawn, so its own ground (`xwire_pre_vss`, 1.6 pH) is estimated for two Nx=4 units whose
+emitters are stacked onto a TopMetal1 bar tied at its centre.
 
 **Emitter-bypass feed.** Each unit's path to its bypass is a via stack from the emitter's Metal2 to TopMetal1,
 about 4.4 um tall (Metal2 to the bottom of TopMetal1) over the 7.4 by 1.6 um landing, then 2.4 um of TopMetal1 feed, 16.4 um wide, onto the
@@ -125,6 +165,9 @@ which are bypassed), ib_drv 18.2 fF and ib_out 11.8 fF. Earlier cuts of the layo
 These earlier figures come from `signoff sim signoff/pa_core.toml function --corner typ` on the
 extracted core of each cut, with the named capacitance removed from a copy of the extracted
 netlist.
+
+With the split ground, drv_vss holds 33.3 fF to vss, mostly through its bars and the reference bypass's bottom
+plate over the substrate, and drv_c 19.7 fF and drv_b 17.8 fF to drv_vss.
 
 The interstage and input matches were tuned with the extracted core in place.
 
