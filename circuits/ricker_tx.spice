@@ -14,12 +14,12 @@ xmatch_out out_c rfout vcc vss pa_match_out
 * CORE WIRING
 * A capacitance-only extraction of the drawn core holds no inductance, so the wiring
 * between the core's devices and its ports is carried here, sized from the drawn wires.
-xwire_drv_b drv_b core_drv_b ind_q15 l=5.3p      ; driver base strap, bar and buses
-xwire_drv_c core_drv_c drv_c ind_q15 l=3.8p      ; driver collector trunk and tap
+xwire_drv_b drv_b core_drv_b ind_q15 l=9p        ; driver base strap, bar and buses
+xwire_drv_c core_drv_c drv_c ind_q15 l=5p        ; driver collector trunk and tap
 xwire_out_b out_b core_out_b ind_q15 l=20p       ; array base feed from the bottom edge
 xwire_out_c core_out_c out_c ind_q15 l=16p       ; symmetric collector trunk and tap
-xwire_vss core_vss vss ind_q15 l=1p             ; array's plates and bars to its four ties
-xwire_drv_vss core_drv_vss vss ind_q15 l=0.75p  ; driver's emitter stacks and bars to its two ties
+xwire_vss core_vss vss ind_q15 l=2.6p           ; array's plates and bars to its two ties
+xwire_drv_vss core_drv_vss vss ind_q15 l=0.4p   ; driver's emitter stacks and bars to its four ties
 
 * PRE-DRIVER GROUND
 * The pre-driver is not drawn. Its two Nx=4 units would sit in one row with each emitter

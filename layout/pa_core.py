@@ -6,10 +6,9 @@ import sys
 
 # DEVICE SIZES
 # As in circuits/pa_driver.spice and circuits/pa_output.spice, in um; resistors and capacitors (w, l).
-DRV_UNITS = 4                # npn13G2 units of the driver stage, in parallel (two rows; even)
+DRV_UNITS = 8                # npn13G2 units of the driver stage, in parallel (two rows; even)
 DRV_NX = 4                   # emitters a driver unit
 DRV_REF_NX = 2               # driver reference transistor
-DRV_REF_RE = (1.0, 3.25)     # rsil, driver reference emitter resistor (eref to vss)
 DRV_REF_RB = (1.0, 5.92)     # rppd, driver reference base resistor (ib to bref)
 DRV_REF_C = (30.0, 30.0)     # cmim, driver reference bypass (ib to vss)
 DRV_RB = (2.0, 0.5)          # rppd, driver base feed R_B (ib to b)
@@ -197,7 +196,6 @@ r_rbal, rbal_low, rbal_high = resistor("rsil", *OUT_REF_BALLAST)
 r_orefb, orefb_low, orefb_high = resistor("rppd", *OUT_REF_RB)
 r_orb, orb_low, orb_high = resistor("rppd", *OUT_RB)
 r_drefb, drefb_low, drefb_high = resistor("rppd", *DRV_REF_RB)
-r_drefe, drefe_low, drefe_high = resistor("rsil", *DRV_REF_RE)
 r_drb, drb_low, drb_high = resistor("rppd", *DRV_RB)
 c_byp, byp_tm1 = capacitor(*OUT_BYPASS)
 c_oref, oref_tm1 = capacitor(*OUT_REF_C)
@@ -324,23 +322,14 @@ drb_top = drb_high.moved(db.Vector(drb_x, drb_y))
 xq = drb_x + drb_low.right + nm(1.0) - q_dref.bbox().left
 f.place(q_dref, xq, 0)
 Cq, Bq, Eq = (b.moved(db.Vector(xq, 0)) for b in (Cdr, Bdr, Edr))
-# its emitter to the resistor under it, the resistor's lower end to the ground bar's right end
-xre = (Eq.left + Eq.right) // 2 - (drefe_low.left + drefe_low.right) // 2
-yre = q_dref.bbox().bottom - nm(GAP_RES) - r_drefe.bbox().top
-f.place(r_drefe, xre, yre)
-re_hi, re_lo = drefe_high.moved(db.Vector(xre, yre)), drefe_low.moved(db.Vector(xre, yre))
-plate = Box(Eq.left, re_hi.bottom, Eq.right, Eq.top)
+# its emitter to ground
+plate = Box(Eq.left, gb_d.bottom, Eq.right, Eq.top)
 f.cuts("M2", "M3", Eq)
-f.box("M3", plate)
-island = Box(max(Eq.left, re_hi.left), re_hi.bottom, min(Eq.right, re_hi.right), re_hi.top)
-f.box("M2", island)
-f.cuts("M1", "M2", island)
-f.cuts("M2", "M3", island)
-pad = Box(re_lo.left, re_lo.bottom - nm(1.2), re_lo.right, re_lo.top)
-f.stack(pad, "M2", "M5")
-f.cuts("M1", "M2", re_lo, pad)
-f.box("M5", Box(gnd_right_d.left, pad.bottom, pad.right, pad.bottom + nm(1.2)))
-f.box("M5", Box(gnd_right_d.left, pad.bottom, gnd_right_d.right, gb_d.top))
+for name in ("M3", "M4", "M5"):
+    f.box(name, plate)
+f.cuts("M3", "M4", plate)
+f.cuts("M4", "M5", plate)
+f.box("M5", Box(gnd_right_d.left, gb_d.bottom, Eq.right, gb_d.top))
 # base resistor to the right: its upper end to the collector (ib), its lower end to the base (bref)
 xr = xq + q_dref.bbox().right + nm(0.6) - drefb_low.left + nm(0.2)
 yr = -nm(DRV_REF_RB[1]) // 2
@@ -456,11 +445,6 @@ for row, y in ((0, Y0), (1, Y1)):
     f.box("M5", Box(gnd_left.left, gb_o.bottom, gnd_right.right, gb_o.top))
     for k in range(OUT_COLS):
         ptap(f, out_x[k] + xe, gb_o.bottom + nm(GND_W) // 2)
-    # TopMetal1 over each half row's bar, clear of the bypasses' top plates, tied between its two units
-    for k in range(0, OUT_COLS, 2):
-        bar_tm1 = f.box("TM1", Box(out_x[k] + col_left, gb_o.bottom, out_x[k + 1] + col_left + col_w, cap_tm1.bottom - TM1_SPACE))
-        f.cuts("M5", "TM1", bar_tm1)
-        f.label("vss", "TM1", (out_x[k] + out_x[k + 1]) // 2 + xe, (bar_tm1.bottom + bar_tm1.top) // 2)
 obar = Box(x_mid - nm(OUT_FEED_W) // 2, Y0 + B.top - nm(BUS_W), x_mid + nm(OUT_FEED_W) // 2, Y1 - B.top + nm(BUS_W))
 G.box("M3", obar)
 y_bottom = Y0 + gb_o.bottom - nm(1.0)
@@ -472,6 +456,8 @@ G.cuts("M3", "M4", Box(obar.left, YC - nm(OUT_FEED_W) // 2, obar.right, YC + nm(
 G.label("out_b", "M4", x_mid, y_bottom + 300)
 for b in (gnd_left, gnd_right):
     G.box("M5", Box(b.left, Y0 + gb_o.bottom, b.right, Y1 - gb_o.bottom))
+G.label("vss", "M5", x_mid, Y0 + gb_o.bottom + nm(GND_W) // 2)          # ground ties: the middle of each outer bar
+G.label("vss", "M5", x_mid, Y1 - gb_o.bottom - nm(GND_W) // 2)
 
 # collector trunk and out_c, from the trunk's centre up through the channel
 trunk_o = collector_trunk(out_x[0] + C.left, out_x[-1] + C.right, [(x + C.left, x + C.right) for x in out_x])
@@ -564,10 +550,12 @@ WIRES = [
     ("drv_b", "base bus, bar to outer unit", "M1M2", drv_x[-1] + (Bd.left + Bd.right) // 2 - x_bar, BUS_W, 2),
     ("drv_c", "tap leg", "TM2", y_top_d - 500 - trunk_d.top, TAP_W, 1),
     ("drv_c", "trunk, centre to outer pillar", "TM1TM2", x_mid_d - (drv_x[0] + (Cd.left + Cd.right) // 2), trunk_d.height() * um, 2),
+    ("vss", "array's lower bar, port to outer unit", "M5", x_mid - (out_x[0] + xe), gb_o.height() * um, 2),
     ("vss", "array's end bars, lower to upper bar", "M5", Y1 - Y0 - 2 * gb_o.center().y, gnd_left.width() * um, 2),
-    ("vss", "array's bar, tie to each unit beside it", "M5TM1", (out_x[1] - out_x[0]) // 2, bar_tm1.height() * um, 8),
+    ("vss", "array's bar, tie to the inner unit", "M5", x_mid - (out_x[OUT_COLS // 2 - 1] + xe), gb_o.height() * um, 4),
+    ("vss", "array's bar, inner to outer unit", "M5", out_x[1] - out_x[0], gb_o.height() * um, 4),
     ("vss", "bypass plate, ballast to the bar", "M5", ballast_drop, cap_box.width() * um, 8),
-    ("drv_vss", "driver's emitter to its bar", "TM1", -gb_d.center().y, (Ed.right - Ed.left) * um, DRV_UNITS),
+    ("drv_vss", "driver's emitter to its bar", "TM1", -gb_d.center().y, (Ed.right - Ed.left) * um, 8),
     ("drv_vss", "driver's bar, tie to each emitter beside it", "M5TM1", tie_far, GND_W, 4 * len(drv_ties)),
     ("emitter", "bypass feed, landing to the plate", "TM1", EMIT_TM1_TOP - 400 - cap_tm1.top, (cap_tm1.right - cap_tm1.left) * um, 1),
 ]
@@ -581,36 +569,14 @@ print(f"{'net':7} {'wire':44} {'layers':7} {'l/um':>6} {'w/um':>6} {'L/pH':>6}  
 for net, what, layers, length, width, paths in WIRES:
     print(f"{net:7} {what:44} {layers:7} {length * um:6.1f} {width:6.1f} {partial_pH(length * um, width, T[layers]):6.1f}  {paths}")
 
-# Lumped values for the xwire_* elements, each segment weighted by the square of its share of the current
-pH = {(net, what): partial_pH(length * um, width, T[layers]) for net, what, layers, length, width, _ in WIRES}
-
-
-def tapped(first, pitch, units, width, layers):
-    """A line fed at one end that hands equal currents to units along it, segment by segment."""
-    lengths = [first] + [pitch] * (units - 1)
-    return sum(((units - k) / units) ** 2 * partial_pH(length * um, width, T[layers]) for k, length in enumerate(lengths))
-
-
-# Signal wiring, from the series feed through the bar to the buses or trunks in parallel
-Cc, Cdc, Bdc = (C.left + C.right) // 2, (Cd.left + Cd.right) // 2, (Bd.left + Bd.right) // 2
-inner, inner_d = out_x[OUT_COLS // 2 - 1], drv_x[drv_cols // 2 - 1]
-out_c = pH["out_c", "tap leg"] + tapped(x_mid - (inner + Cc), out_pitch, OUT_COLS // 2, trunk_o.height() * um, "TM1TM2") / 2
-out_b = (pH["out_b", "feed to the lower bus"] + pH["out_b", "feed over the bar to its centre"]
-         + pH["out_b", "bar, centre to each row's bus"] / 2 + tapped(x_mid - (inner + Bo), out_pitch, OUT_COLS // 2, BUS_W, "M1M2") / 4)
-drv_b = (pH["drv_b", "strap from the edge to the bar"] + pH["drv_b", "bar, centre to each row's bus"] / 2
-         + tapped(drv_x[0] + Bdc - x_bar, drv_pitch, drv_cols, BUS_W, "M1M2") / 2)
-drv_c = pH["drv_c", "tap leg"] + tapped(x_mid_d - (inner_d + Cdc), drv_pitch, drv_cols // 2, trunk_d.height() * um, "TM1TM2") / 2
-# Grounds: each tie of the array and of the driver takes the two units beside it, each through its plate or
-# emitter stack and its half of the bar. The TopMetal1 over the array's bar is narrower than its Metal5 and
-# sets the width.
-array_ties = OUT_COLS
-array_tie = pH["vss", "bypass plate, ballast to the bar"] / 2 + pH["vss", "array's bar, tie to each unit beside it"] / 2
-drv_tie = pH["drv_vss", "driver's emitter to its bar"] / 2 + pH["drv_vss", "driver's bar, tie to each emitter beside it"] / 2
-print(f"out_c   collector tap and trunk: {out_c:.1f} pH")
-print(f"out_b   base feed, bar and buses: {out_b:.1f} pH")
-print(f"drv_b   base strap, bar and buses: {drv_b:.1f} pH")
-print(f"drv_c   collector tap and trunk: {drv_c:.1f} pH")
-print(f"vss     array's return, {array_ties} ties: {array_tie / array_ties:.2f} pH ({array_tie:.2f} a tie)")
+# Lumped grounds, each segment weighted by the square of its share of the current. Each array row is
+# tied at its bar's centre: its four units return through their plates, and each half of the bar carries
+# two units' current to the inner unit and one unit's beyond. Each driver tie takes the two units beside it.
+pH = {what: partial_pH(length * um, width, T[layers]) for _, what, layers, length, width, _ in WIRES}
+array_row = (pH["bypass plate, ballast to the bar"] / 4 + pH["array's bar, tie to the inner unit"] / 2
+             + pH["array's bar, inner to outer unit"] / 8)
+drv_tie = pH["driver's emitter to its bar"] / 2 + pH["driver's bar, tie to each emitter beside it"] / 2
+print(f"vss     array's return, two rows tied at their centres: {array_row / 2:.2f} pH ({array_row:.2f} a row)")
 print(f"drv_vss driver's return, {2 * len(drv_ties)} ties: {drv_tie / (2 * len(drv_ties)):.2f} pH ({drv_tie:.2f} a tie)")
 
 if "--png" in sys.argv:

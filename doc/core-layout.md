@@ -10,13 +10,12 @@ count, plate size). After each run it prints the wiring table below, so the figu
 
 ![pa_core](pa_core_layout.png)
 
-The core is 171.7 um by 72.2 um, with signoff's `pa_core.area_um2` = 12386 and `pa_core.wiring_fF` =
-302.0 fF. In `signoff run signoff/pa_core.toml` on the four-unit driver, DRC found no error, LVS matched
-43 devices and 20 nets, the layout fault was caught, and the function bench's gain on the extracted core
-was 22.2 dB at typ, 15.4 dB at slow_hot, 19.9 dB at slow_cold and 27.8 dB at fast_cold. The matches had
-been tuned around the earlier shared ground and the eight-unit driver, and were not retuned for this run.
-The same run on the eight-unit driver with the array's four ties gave 14298, 347.2 fF and 20.0, 13.8,
-18.5 and 24.9 dB.
+The core is 198.2 um by 72.2 um, with signoff's `pa_core.area_um2` = 14298 and `pa_core.wiring_fF` =
+341.7 fF. The wiring figure rose from 308.4 fF when the driver's ground was split from the array's, because
+the 33.3 fF between drv_vss and vss now counts as wiring. In `signoff run signoff/pa_core.toml` on the split
+ground, DRC found no error, LVS matched 41 devices and 8 ports, the layout fault was caught, and the function
+bench's gain on the extracted core was 19.1 dB at typ, 13.1 dB at slow_hot, 17.6 dB at slow_cold and 23.9 dB
+at fast_cold. The matches had been tuned around the earlier shared ground, and were not retuned for this run.
 
 ## Floorplan
 
@@ -36,24 +35,22 @@ The same run on the eight-unit driver with the array's four ties gave 14298, 347
   It holds R_B (rppd, fed from the base bus), the Nx=2 reference with its rsil ballast under it, the rppd base
   resistor, and the 30 um cmim above it. That cmim's top plate is ib_out on TopMetal1, and its bottom plate
   lies on the upper ground bar.
-- **Driver** (left). Two rows of two Nx=4 units are laid out in the same way, with collector pillars and a trunk
+- **Driver** (left). Two rows of four Nx=4 units are laid out in the same way, with collector pillars and a trunk
   between the rows. drv_c leaves the trunk's centre upwards on TopMetal2 (3 um). Each emitter is stacked from
   Metal2 to TopMetal1 straight onto the row's ground bar (Metal5 and TopMetal1). The two base buses are joined
   by a Metal3 bar at the left end, and drv_b enters at that bar's centre from the left edge. R_B, the Nx=2
-  reference with its rsil emitter resistor under it, and its base resistor follow the lower row. The reference cmim lies under the driver, and its top
+  reference and its base resistor follow the lower row. The reference cmim lies under the driver, and its top
   plate (ib_drv) is reached by a TopMetal1 strap.
 - **Ground.** The driver and the array return through two grounds that are drawn apart and tied to the
   plane apart, so that they share no inductance. The array's return is vss. Metal5 bars run along the outer
   side of each of its rows, with ptap1 substrate ties under them and the bypass bottom plates merged into
   them, and the two bars are joined at both ends. The output reference's ballast and bypass return to them
-  too. Over each half row's bar lies a 2.5 um TopMetal1 strip, kept 1.64 um clear of the bypasses' top
-  plates, and vss is labelled on it between the two units of each half row, four ties in all. Since vss
-  holds every substrate tie, it is also the substrate of both stages. The driver's return is drv_vss, on metal only. Its Metal5 and TopMetal1 bars
+  too. vss is labelled at the middle of each bar, and since it holds every substrate tie, it is also the
+  substrate of both stages. The driver's return is drv_vss, on metal only. Its Metal5 and TopMetal1 bars
   run along the outer side of each row and are joined at the right end, where the reference's emitter
-  resistor lands. The reference's cmim has its bottom plate on the lower bar, so that it holds ib_drv still against the
+  lands. The reference's cmim has its bottom plate on the lower bar, so that it holds ib_drv still against the
   driver's own emitters. Returned to vss, it would put the array's ground voltage on the driver's bases
-  through R_B. drv_vss is labelled on TopMetal1 in the gap between the two units of each row, two ties in
-  all.
+  through R_B. drv_vss is labelled on TopMetal1 in the gap between each pair of units, four ties in all.
   No substrate tie lies under drv_vss. The extraction takes the substrate as one node, so a tie there would
   join drv_vss to vss. The level above is meant to strap its ground plane to every tie of both nets (see
   below).
@@ -79,70 +76,62 @@ loop inductance is lower. Read these figures as upper estimates, within about 30
 | out_b | base bus, channel to outer unit (4) | M1+M2 | 31.6 | 1.0 | 23.8 each |
 | drv_b | strap, port to the bar | M3 | 2.5 | 1.2 | 0.9 |
 | drv_b | bar, centre to each row's bus (2) | M3 | 5.5 | 1.2 | 2.7 each |
-| drv_b | base bus, bar to outer unit (2) | M1+M2 | 21.6 | 1.0 | 14.6 each |
+| drv_b | base bus, bar to outer unit (2) | M1+M2 | 48.1 | 1.0 | 40.2 each |
 | drv_c | tap leg, trunk to port | TM2 | 8.9 | 3.0 | 3.1 |
-| drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 6.6 | 4.8 | 1.3 each |
+| drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 19.9 | 4.8 | 7.1 each |
+| vss | array's lower bar, tie to outer unit (2) | M5 | 31.6 | 3.6 | 20.6 each |
 | vss | array's end bars, lower to upper bar (2) | M5 | 52.2 | 4.2 | 37.9 each |
-| vss | array's bar, tie to each unit beside it (8) | M5+TM1 | 9.8 | 2.5 | 3.6 each |
+| vss | array's bar, tie to the inner unit (4) | M5 | 11.8 | 3.6 | 5.5 each |
+| vss | array's bar, inner to outer unit (4) | M5 | 19.7 | 3.6 | 11.1 each |
 | vss | bypass plate, ballast's lower end to the bar (8) | M5 | 16.6 | 18.7 | 4.3 each |
-| drv_vss | driver emitter stack to its bar (4) | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 each |
-| drv_vss | driver's bar, tie to each emitter beside it (4) | M5+TM1 | 6.6 | 3.0 | 1.9 each |
+| drv_vss | driver emitter stack to its bar (8) | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 each |
+| drv_vss | driver's bar, tie to each emitter beside it (8) | M5+TM1 | 6.6 | 3.0 | 1.9 each |
 
 To get one lumped value for each ind_q15 one level up, add the series segments to the tap point. Then add
 the distributed part (trunk, bar, buses), with each segment weighted by the square of the share of the
-current that it carries, and with parallel branches divided. A bus or trunk is taken segment by segment
-from its feed to the first unit and then from unit to unit. The script prints each lumped value after its
-table, and `circuits/ricker_tx.spice` carries the printed values:
+current that it carries, and with parallel branches divided. This gives the values that
+`circuits/ricker_tx.spice` carries:
 
 | xwire_* in circuits/ricker_tx.spice | from the drawn core |
 |---|---|
 | xwire_out_c (collector tap) | 16 pH (leg 13.4, trunk 2.5) |
 | xwire_out_b (array base feed) | 20 pH (feed 16.5, bar 1.1, buses 2.5) |
-| xwire_drv_b (driver base) | 5.3 pH (strap 0.9, bar 1.35, buses 3.0) |
-| xwire_drv_c (driver collector) | 3.8 pH (leg 3.1, trunk 0.65) |
-| xwire_vss (array's ground) | 1.0 pH with all four ties strapped (4.0 pH a tie: plates 2.15, bar 1.8) |
-| xwire_drv_vss (driver's ground) | 0.75 pH with both ties strapped (1.5 pH a tie: stacks 0.55, bar 0.95) |
+| xwire_drv_b (driver base) | 9 pH; the final drawing gives 8.3 pH (strap 0.9, bar 1.3, buses 6.1) |
+| xwire_drv_c (driver collector) | 5 pH; the final drawing gives 4.8 pH (leg 3.1, trunk 1.7) |
+| xwire_vss (array's ground) | 2.6 pH with both ties strapped (5.2 pH a row: plates 1.1, bar 2.8 to the inner units and 1.4 beyond) |
+| xwire_drv_vss (driver's ground) | 0.4 pH with all four ties strapped (1.5 pH a tie: stacks 0.55, bar 0.95) |
 
-The eight-unit driver had 9 pH of base wiring and 5 pH of collector wiring, taken before the gaps between
-its units were narrowed, and the script gives 7.7 and 4.2 pH for its final drawing. The array's base feed is the long one. The bypass capacitors on the rows' outer sides put the bottom edge
+The driver's two values were taken before the gaps between its units were narrowed, and stay
+within the estimate's 30%. The array's base feed is the long one. The bypass capacitors on the rows' outer sides put the bottom edge
 22 um from the lower base bus. Its 20 pH adds to xlseries in pa_match_23, which tunes out the array's base
 capacitance, and the match was tuned with it in place.
 
 **The ground is carried.** Every cell's ground port is vss, and the benches tie vss to node 0, which stands for
 the chip's ground plane at the pads. The core has two drawn grounds, so two ind_q15 carry them to the plane:
-`xwire_vss` (1.0 pH) for the array's return and the substrate, and `xwire_drv_vss` (0.75 pH) for the driver's.
+`xwire_vss` (2.6 pH) for the array's return and the substrate, and `xwire_drv_vss` (0.4 pH) for the driver's.
 Nothing else lies between either port and the plane, and the two share no element. An earlier cut had one
 ground net carried as one 3 pH `xwire_vss`, through which both stages returned. That shared inductance closed
 a loop from the array's current into the driver's input (`doc/failures/shared-core-ground.md`), and
 pa_match_12 and pa_match_23 were retuned with it in place.
 
-Each value is read from the script's wiring table. Each array tie takes the two units beside it. Each unit's
-current runs from the ballast's lower end along its bypass's bottom plate to the bar, then 9.8 um along the
-bar to the tie. The bar is counted as Metal5 and TopMetal1 stacked, at the TopMetal1's 2.5 um width. That gives
-4.0 pH a tie, and the four ties in parallel give 1.0 pH. The end bars join the rows but carry little current
-once every tie is strapped, and are left out. Each driver tie takes the two units beside it, each through its
-emitter stack and 6.6 um of bar. That gives 1.5 pH a tie, and the two ties in parallel give 0.75 pH. The
-driver's reference returns its 1 mA at the right end of the bars through its emitter resistor, and its
-bypass returns the small RF current of ib_drv onto the lower bar. Both are left out.
+Each value is read from the script's wiring table. The array's rows are alike. Each is tied at the middle of
+its bar, and each unit's current runs from the ballast's lower end along its bypass's bottom plate to the bar,
+then along the bar to the tie. The four plates are in parallel, each half of the bar carries two units'
+current to the inner unit, and one unit's beyond, which gives 5.2 pH a row and 2.6 pH for the two rows. Each
+driver tie takes the two units beside it, each through its emitter stack and 6.6 um of bar. That gives 1.5 pH
+a tie, and the four ties in parallel give 0.4 pH. The driver's reference returns its 1 mA at the right end
+of the bars, and its bypass returns the small RF current of ib_drv onto the lower bar. Both are left out.
 
-With nothing retuned, the split, the array's four ties and the four-unit driver moved the crossing corners
-as follows. The figures come from `signoff sim benches/crossings.toml` (sparams at slow_hot, passives_fast,
-capacitors_slow and fast_cold, stability at capacitors_slow) with the extracted core of each drawing.
+With nothing retuned, the split moved the crossing corners as follows. The figures come from
+`signoff sim benches/crossings.toml` (sparams at slow_hot, passives_fast and capacitors_slow, stability at
+capacitors_slow) with the extracted core, before and after the split.
 
-| Figure | one shared 3 pH | split, 2.6 and 0.4 pH | four array ties, 1.0 and 0.4 pH | four-unit driver |
-|---|---|---|---|---|
-| S21 at 61.5 GHz, slow_hot (dB) | 13.55 | 13.17 | 13.83 | 15.40 |
-| S21 at 61.5 GHz, passives_fast (dB) | 13.21 | 12.34 | 12.72 | 14.64 |
-| S21 at 61.5 GHz, fast_cold (dB) | | 23.96 | 24.97 | 27.87 |
-| S11 in band, fast_cold (dB) | | -9.53 | -9.79 | -6.49 |
-| S22 in band, passives_fast (dB) | | -6.22 | -5.78 | -4.92 |
-| mu_min at capacitors_slow | 0.369 at 44.5 GHz | 1.060 at 42.5 GHz | 1.053 at 42.5 GHz | 1.125 at 130 GHz |
-| encirclements at capacitors_slow | 2 | 0 | 0 | 0 |
-
-The four-unit driver's column has xwire_drv_b at 5.3 pH, xwire_drv_c at 3.8 pH and xwire_drv_vss at
-0.75 pH. Its input and output impedances differ from the eight-unit driver's, around which pa_match_12 and
-pa_match_23 were tuned, so S11 at fast_cold and S22 at passives_fast miss the specification's -8 and -5 dB
-until those matches are retuned. Figures left blank were not run on the shared ground.
+| Figure | one shared 3 pH | split, 2.6 and 0.4 pH |
+|---|---|---|
+| S21 at 61.5 GHz, slow_hot (dB) | 13.55 | 13.17 |
+| S21 at 61.5 GHz, passives_fast (dB) | 13.21 | 12.34 |
+| mu_min at capacitors_slow | 0.369 at 44.5 GHz | 1.060 at 42.5 GHz |
+| encirclements at capacitors_slow | 2 | 0 |
 
 The loop through the shared ground added gain along with the instability, and the matches were tuned with it,
 so the split costs gain until they are retuned. In scratch runs of the same sparams bench with xwire_vss at
@@ -161,12 +150,11 @@ Metal4, 7.4 um wide and 4.3 um long from the emitter to the ballast's upper end.
 
 ## Capacitance that the extraction adds
 
-These are from the extraction by signoff (Magic, capacitance only) of the four-unit core: drv_c
-18.5 fF (18.0 fF of it to the two grounds, mostly the collector pillars, the trunk, and the driver's grounded
-emitter stacks beside them), drv_b 18.9 fF, out_b 51.3 fF (28.3 fF to ground, the rest to the emitters,
-through the base buses under the emitter straps), out_c 45.5 fF (20.4 fF to ground, most of the rest to the
-emitters, which are bypassed), ib_drv 14.8 fF and ib_out 11.8 fF. The eight-unit driver had 36.2 fF on drv_c
-and 34.7 fF on drv_b. Earlier cuts of the layout showed the following:
+These are from the extraction by signoff (Magic, capacitance only) of that core: drv_c
+36.2 fF (35.1 fF of it to ground, mostly the collector pillars, the trunk, and the driver's grounded emitter
+stacks beside them), drv_b 34.7 fF, out_b 51.3 fF (28.3 fF to ground, the rest to the emitters, through the
+base buses under the emitter straps), out_c 45.3 fF (20.3 fF to ground, most of the rest to the emitters,
+which are bypassed), ib_drv 18.2 fF and ib_out 11.8 fF. Earlier cuts of the layout showed the following:
 
 - The interstage nodes cost the most. With the earlier circuits, removing drv_c's wiring capacitance
   gained 1.3 dB at typ, out_b's 0.8 dB, and out_c's or drv_b's 0.25 dB each.
@@ -178,39 +166,18 @@ These earlier figures come from `signoff sim signoff/pa_core.toml function --cor
 extracted core of each cut, with the named capacitance removed from a copy of the extracted
 netlist.
 
-drv_vss holds 22.8 fF to vss, mostly through its bars and the reference bypass's bottom plate over the
-substrate, and drv_c 10.1 fF and drv_b 9.1 fF to drv_vss.
+With the split ground, drv_vss holds 33.3 fF to vss, mostly through its bars and the reference bypass's bottom
+plate over the substrate, and drv_c 19.7 fF and drv_b 17.8 fF to drv_vss.
 
 The interstage and input matches were tuned with the extracted core in place.
 
-## Fitting the driver
+## Fitting the eight-unit driver
 
 With eight driver units the core first came out 207.1 um wide, over the 200 um that the
 floorplan allows. The gaps between the driver's units and between blocks went from 2 and 3 um to
 1 and 2 um, and the output reference's bypass from 30 to 26 um square (1.35 to 1 pF, still
-2.5 ohm at 61.5 GHz against its 50 ohm R_B). DRC and LVS passed again, and the core was
-198.2 um wide. With four units it is 171.7 um wide. The driver's reference cmim is now wider than
-the driver, and reaches under the right end of its ground bars, where its bottom plate joins them.
-
-## The driver's density
-
-The driver runs its 16 mA in four Nx=4 units, 1 mA an emitter, where one emitter's fT at slow_hot is
-225 GHz against 182 GHz at 0.5 mA (the architecture's fT table). Its reference stays Nx=2 at 1 mA, so
-that the mirror keeps its headroom cold, and a 1 um by 3.25 um rsil in the reference's emitter drops
-about 31 mV. That covers V_T ln 2 (18 mV at 1 mA) and the stage's own emitter resistance, which now
-carries twice the reference's current density. rsil's +3100 ppm/K follows V_T, so the ratio holds over
-temperature. The resistor was sized for 16 mA at typ with the bias bench on the extracted core:
-
-| Driver idle current (mA) | typ | slow_cold | fast_cold |
-|---|---|---|---|
-| eight units, no emitter resistor | 16.60 | 15.27 | 17.81 |
-| four units, 31 ohm rsil | 16.09 | 13.61 | 17.63 |
-
-These come from `signoff sim benches/crossings.toml bias --corner typ,slow_cold,fast_cold`. At
-slow_cold the reference sits at 0.920 V against 0.893 V before, the driver's mirror output keeps
-0.142 V against 0.168 V, and its error against 100 uA grows from -4.1 % to -5.7 %. The rest of the
-fall at slow_cold comes from the ratio itself, which the resistor holds less well than equal
-densities did.
+2.5 ohm at 61.5 GHz against its 50 ohm R_B). DRC and LVS passed again, and the core is
+198.2 um wide.
 
 ## The layout fault
 
