@@ -11,18 +11,9 @@ xrdamp rail damp vss rsil w=5u l=0.5u          ; 2.5 ohm damper
 xcbig damp vss cap_cmim w=51.6u l=51.6u        ; 4 pF
 
 * INTERSTAGE MATCH
-* The driver and the array share the core's ground inductance, so the array's current drives
-* the driver's input loop. The match steps down less than a conjugate match would, and the
-* higher source resistance at the driver's base holds that loop's gain under 0.5 at
-* fast_cold, where the earlier 149 fF conjugate match let it reach 1.3 in band.
+* The driver returns to the plane on its own ground, so its input loop no longer carries the
+* array's current and the match is conjugate again.
 xcblock c mid cap_cmim w=6.05u l=6.05u         ; 56 fF DC block, series arm of the match
-xcshunt mid vss cap_cmim w=5u l=5u             ; 38 fF, steps down to the driver base
-xlseries mid b ind_q15 l=40p                   ; tunes out the driver base capacitance
-
-* HIGH-FREQUENCY DAMPER
-* With the new mirror's currents the driver's input loop rang near 119 GHz at fast_cold in the
-* inductors' series-loss form, so a lossy arm resonant there loads the driver base.
-xrhf b hf1 vss rsil w=2u l=6.5u                ; 27 ohm
-xlhf hf1 hf2 ind_q15 l=280p
-xchf hf2 vss cap_cmim w=2u l=2u                ; 6.3 fF
+xcshunt mid vss cap_cmim w=9.93u l=9.93u       ; 149 fF, steps down to the driver base
+xlseries mid b ind_q15 l=29.5p                 ; tunes out the driver base capacitance
 .ends pa_match_12

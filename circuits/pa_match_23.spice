@@ -11,14 +11,7 @@ xrdamp rail damp vss rsil w=5u l=0.5u          ; 2.5 ohm damper
 xcbig damp vss cap_cmim w=51.6u l=51.6u        ; 4 pF
 
 * INTERSTAGE MATCH
-xcblock c mid cap_cmim w=7.94u l=7.94u         ; 96 fF DC block, series arm of the match
+xcblock c mid cap_cmim w=8.6u l=8.6u           ; 112 fF DC block, series arm of the match
 xcshunt mid vss cap_cmim w=5.36u l=5.36u       ; 44 fF
-xlseries mid b ind_q15 l=25p                   ; with the 20 pH base feed, tunes out the array base capacitance
-
-* HIGH-FREQUENCY DAMPER
-* The shared core ground closes a loop through this match that rings near 100 GHz in the
-* inductors' series-loss form, so a lossy arm resonant near 95 GHz loads the match there.
-xrhf mid hf1 vss rsil w=2u l=6.5u              ; 27 ohm
-xlhf hf1 hf2 ind_q15 l=450p
-xchf hf2 vss cap_cmim w=2u l=2u                ; 6.3 fF
+xlseries mid b ind_q15 l=28.3p                 ; with the 20 pH base feed, tunes out the array base capacitance
 .ends pa_match_23

@@ -31,11 +31,11 @@ xrterm rf term vss rsil w=2u l=13u                   ; 50 ohm, holds |S22| at lo
 xlterm term vss ind_q15 l=1.5n                       ; opens the termination in band
 
 * HIGH-FREQUENCY DAMPER
-* The match is almost lossless above the band, and the shared core ground rings near
-* 105 GHz at fast_cold in the inductors' series-loss form, so a 50 ohm arm resonant near
-* 110 GHz damps the port. In band it is a small capacitance.
+* The match is a low-pass section, so above the band the port sees its shunt capacitor and
+* |S22| reached 0.96 at 130 GHz, mu 1.04. A 50 ohm arm of low Q, resonant near 135 GHz,
+* is nearly resistive from 110 to 130 GHz and costs under 0.1 dB in band.
 xrhf rf hf1 vss rsil w=2u l=13u                      ; 50 ohm
-xlhf hf1 hf2 ind_q15 l=450p
-xchf hf2 vss cap_cmim w=1.7u l=1.7u                  ; 4.6 fF
+xlhf hf1 hf2 ind_q15 l=200p                          ; Q of 3.5 at resonance
+xchf hf2 vss cap_cmim w=2.1u l=2.1u                  ; 7 fF
 
 .ends pa_match_out

@@ -18,7 +18,7 @@ xwire_drv_b drv_b core_drv_b ind_q15 l=9p        ; driver base strap, bar and bu
 xwire_drv_c core_drv_c drv_c ind_q15 l=5p        ; driver collector trunk and tap
 xwire_out_b out_b core_out_b ind_q15 l=20p       ; array base feed from the bottom edge
 xwire_out_c core_out_c out_c ind_q15 l=16p       ; symmetric collector trunk and tap
-xwire_vss core_vss vss ind_q15 l=2.6p           ; array's plates and bars to its two ties
+xwire_vss core_vss vss ind_q15 l=1p             ; array's plates and bars to its four ties
 xwire_drv_vss core_drv_vss vss ind_q15 l=0.4p   ; driver's emitter stacks and bars to its four ties
 
 * PRE-DRIVER GROUND

@@ -445,6 +445,11 @@ for row, y in ((0, Y0), (1, Y1)):
     f.box("M5", Box(gnd_left.left, gb_o.bottom, gnd_right.right, gb_o.top))
     for k in range(OUT_COLS):
         ptap(f, out_x[k] + xe, gb_o.bottom + nm(GND_W) // 2)
+    # TopMetal1 over each half row's bar, clear of the bypasses' top plates, tied between its two units
+    for k in range(0, OUT_COLS, 2):
+        bar_tm1 = f.box("TM1", Box(out_x[k] + col_left, gb_o.bottom, out_x[k + 1] + col_left + col_w, cap_tm1.bottom - TM1_SPACE))
+        f.cuts("M5", "TM1", bar_tm1)
+        f.label("vss", "TM1", (out_x[k] + out_x[k + 1]) // 2 + xe, (bar_tm1.bottom + bar_tm1.top) // 2)
 obar = Box(x_mid - nm(OUT_FEED_W) // 2, Y0 + B.top - nm(BUS_W), x_mid + nm(OUT_FEED_W) // 2, Y1 - B.top + nm(BUS_W))
 G.box("M3", obar)
 y_bottom = Y0 + gb_o.bottom - nm(1.0)
@@ -456,8 +461,6 @@ G.cuts("M3", "M4", Box(obar.left, YC - nm(OUT_FEED_W) // 2, obar.right, YC + nm(
 G.label("out_b", "M4", x_mid, y_bottom + 300)
 for b in (gnd_left, gnd_right):
     G.box("M5", Box(b.left, Y0 + gb_o.bottom, b.right, Y1 - gb_o.bottom))
-G.label("vss", "M5", x_mid, Y0 + gb_o.bottom + nm(GND_W) // 2)          # ground ties: the middle of each outer bar
-G.label("vss", "M5", x_mid, Y1 - gb_o.bottom - nm(GND_W) // 2)
 
 # collector trunk and out_c, from the trunk's centre up through the channel
 trunk_o = collector_trunk(out_x[0] + C.left, out_x[-1] + C.right, [(x + C.left, x + C.right) for x in out_x])
@@ -550,10 +553,8 @@ WIRES = [
     ("drv_b", "base bus, bar to outer unit", "M1M2", drv_x[-1] + (Bd.left + Bd.right) // 2 - x_bar, BUS_W, 2),
     ("drv_c", "tap leg", "TM2", y_top_d - 500 - trunk_d.top, TAP_W, 1),
     ("drv_c", "trunk, centre to outer pillar", "TM1TM2", x_mid_d - (drv_x[0] + (Cd.left + Cd.right) // 2), trunk_d.height() * um, 2),
-    ("vss", "array's lower bar, port to outer unit", "M5", x_mid - (out_x[0] + xe), gb_o.height() * um, 2),
     ("vss", "array's end bars, lower to upper bar", "M5", Y1 - Y0 - 2 * gb_o.center().y, gnd_left.width() * um, 2),
-    ("vss", "array's bar, tie to the inner unit", "M5", x_mid - (out_x[OUT_COLS // 2 - 1] + xe), gb_o.height() * um, 4),
-    ("vss", "array's bar, inner to outer unit", "M5", out_x[1] - out_x[0], gb_o.height() * um, 4),
+    ("vss", "array's bar, tie to each unit beside it", "M5TM1", (out_x[1] - out_x[0]) // 2, bar_tm1.height() * um, 8),
     ("vss", "bypass plate, ballast to the bar", "M5", ballast_drop, cap_box.width() * um, 8),
     ("drv_vss", "driver's emitter to its bar", "TM1", -gb_d.center().y, (Ed.right - Ed.left) * um, 8),
     ("drv_vss", "driver's bar, tie to each emitter beside it", "M5TM1", tie_far, GND_W, 4 * len(drv_ties)),
@@ -569,14 +570,14 @@ print(f"{'net':7} {'wire':44} {'layers':7} {'l/um':>6} {'w/um':>6} {'L/pH':>6}  
 for net, what, layers, length, width, paths in WIRES:
     print(f"{net:7} {what:44} {layers:7} {length * um:6.1f} {width:6.1f} {partial_pH(length * um, width, T[layers]):6.1f}  {paths}")
 
-# Lumped grounds, each segment weighted by the square of its share of the current. Each array row is
-# tied at its bar's centre: its four units return through their plates, and each half of the bar carries
-# two units' current to the inner unit and one unit's beyond. Each driver tie takes the two units beside it.
+# Lumped grounds, each segment weighted by the square of its share of the current. Each tie of the array
+# and of the driver takes the two units beside it, each through its plate or emitter stack and its half of
+# the bar. The TopMetal1 over the array's bar is narrower than its Metal5 and sets the width.
 pH = {what: partial_pH(length * um, width, T[layers]) for _, what, layers, length, width, _ in WIRES}
-array_row = (pH["bypass plate, ballast to the bar"] / 4 + pH["array's bar, tie to the inner unit"] / 2
-             + pH["array's bar, inner to outer unit"] / 8)
+array_ties = OUT_COLS
+array_tie = pH["bypass plate, ballast to the bar"] / 2 + pH["array's bar, tie to each unit beside it"] / 2
 drv_tie = pH["driver's emitter to its bar"] / 2 + pH["driver's bar, tie to each emitter beside it"] / 2
-print(f"vss     array's return, two rows tied at their centres: {array_row / 2:.2f} pH ({array_row:.2f} a row)")
+print(f"vss     array's return, {array_ties} ties: {array_tie / array_ties:.2f} pH ({array_tie:.2f} a tie)")
 print(f"drv_vss driver's return, {2 * len(drv_ties)} ties: {drv_tie / (2 * len(drv_ties)):.2f} pH ({drv_tie:.2f} a tie)")
 
 if "--png" in sys.argv:

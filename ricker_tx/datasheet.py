@@ -78,7 +78,8 @@ MODEL_FIGURES = {
     "oip3_dbm": ("OIP3, model", "dBm"),
 }
 CURVE_KEYS = ["pin_dbm", "pout_dbm", "phase_deg"]
-COLOURS = {"typ": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:green"}
+COLOURS = {"typ": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue", "fast_cold": "tab:green",
+           "capacitors_slow": "tab:purple"}
 
 
 class DatasheetError(Exception):
@@ -118,15 +119,22 @@ def _field(mapping, key, where):
     return mapping[key]
 
 
-def read_corners(limits_path):
-    try:
-        text = Path(limits_path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"{limits_path}: {error.strerror}") from error
-    corners = tomllib.loads(text).get("corner", [])
-    if not corners:
-        raise DatasheetError(f"{limits_path} names no corner")
-    return {corner["name"]: corner for corner in corners}
+def read_corners(limits_path, config_path=None):
+    """The locked corners, then any that the configuration adds, in file order."""
+    corners = {}
+    for index, path in enumerate([limits_path] + ([config_path] if config_path else [])):
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error.strerror}") from error
+        found = tomllib.loads(text).get("corner", [])
+        if not found and index == 0:
+            raise DatasheetError(f"{limits_path} names no corner")
+        for corner in found:
+            if corner["name"] in corners:
+                raise DatasheetError(f"{path}: corner {corner['name']} is already named")
+            corners[corner["name"]] = corner
+    return corners
 
 
 def read_values(path, spec, corners):
@@ -722,7 +730,7 @@ def gather(inputs):
     run = inputs.run
     if not run.is_dir():
         raise DatasheetError(f"{run}: no such run folder; run signoff run signoff/ricker_tx.toml first")
-    corners = read_corners(inputs.limits_path)
+    corners = read_corners(inputs.limits_path, inputs.config_path)
     try:
         spec = limits(inputs.limits_path, inputs.config_path)
     except (KeyError, ValueError) as error:

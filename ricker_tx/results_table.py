@@ -4,7 +4,7 @@ import csv
 import sys
 from pathlib import Path
 
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "capacitors_slow"]
 # Figures that the compress bench prints at P1dB beside its rows, with their labels
 COMPRESS_FIGURES = {
     "vc_drv_peak_v": "driver collector crest (V)",

@@ -12,9 +12,9 @@ from ricker_tx import datasheet, sparams
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "capacitors_slow"]
 FREQUENCY = 1e9 + 0.5e9 * np.arange(259)
-S21_DB = {"typ": 22.8, "slow_hot": 16.0, "slow_cold": 21.3, "fast_cold": 28.6}
+S21_DB = {"typ": 22.8, "slow_hot": 16.0, "slow_cold": 21.3, "fast_cold": 28.6, "capacitors_slow": 29.1}
 
 
 # FAKE RUN
@@ -85,19 +85,19 @@ def test_datasheet_from_a_fake_run(run, out, capsys):
     assert lines[0] == datasheet.GENERATED
 
     # one value at every corner, worst of the samples, model source
-    assert "| s21_center | at least 13 | 22.8 | 16 | 21.3 | 28.6 |  | dB | extracted core, schematic elsewhere |" in lines
-    assert "| vc_peak | at most 1.6 | 1.48 | 1.45 | 1.46 | 1.52 |  | V | extracted core, schematic elsewhere |" in lines
-    assert "| op1db_mismatch | at least 2 |  |  |  |  | 7.1 | dBm | extracted core, schematic elsewhere |" in lines
-    assert "| pdc_quiescent | at most 50 | 48.1 |  |  |  |  | mW | extracted core, schematic elsewhere |" in lines
-    assert "| evm | at most -22 | -31.4 | -29.8 | -30.6 | -33.2 |  | dB | model |" in lines
+    assert "| s21_center | at least 13 | 22.8 | 16 | 21.3 | 28.6 | 29.1 |  | dB | extracted core, schematic elsewhere |" in lines
+    assert "| vc_peak | at most 1.6 | 1.48 | 1.45 | 1.46 | 1.52 | 1.53 |  | V | extracted core, schematic elsewhere |" in lines
+    assert "| op1db_mismatch | at least 2 |  |  |  |  |  | 7.1 | dBm | extracted core, schematic elsewhere |" in lines
+    assert "| pdc_quiescent | at most 50 | 48.1 |  |  |  |  |  | mW | extracted core, schematic elsewhere |" in lines
+    assert "| evm | at most -22 | -31.4 | -29.8 | -30.6 | -33.2 | -32.7 |  | dB | model |" in lines
     assert any(line.startswith("| model_p1db | at most 1 | not measured |") for line in lines)
     assert "typ, 8 samples" in text
 
     # pending rows, model parameters, run and Touchstone files
     assert "| `ricker_tx:spec:model_p1db` | the model bench ran at two corners only |" in lines
     assert "| `network_loss` | the output network loses 1.52 dB" in text
-    assert "| gain (g0) | V/V | 13.8 | 6.3 | 11.6 | 26.9 |" in lines
-    assert "| output P1dB, model against transistors | dB | 0.21 | 0.43 | 0.35 | 0.12 |" in lines
+    assert "| gain (g0) | V/V | 13.8 | 6.3 | 11.6 | 26.9 | 27.4 |" in lines
+    assert "| output P1dB, model against transistors | dB | 0.21 | 0.43 | 0.35 | 0.12 | 0.12 |" in lines
     assert "SIGNOFF OPEN" in text and "commit 1234abc" in text
     assert "1 differ or are missing" in text and "`circuits/ricker_tx.spice`" in text
     assert "| slow_cold | `spec/sparams/slow_cold/ricker_tx_slow_cold.s2p` |" in lines
@@ -137,7 +137,7 @@ def test_worst_sample_in_either_order(run, out, order):
     header, *rows = values.read_text().splitlines()
     values.write_text("\n".join([header] + rows[::order]) + "\n")
     assert generate(run, out, "--commit", "1234abc") == 0
-    assert "| op1db_mismatch | at least 2 |  |  |  |  | 7.1 |" in (out / "datasheet.md").read_text()
+    assert "| op1db_mismatch | at least 2 |  |  |  |  |  | 7.1 |" in (out / "datasheet.md").read_text()
 
 
 # BAD INPUT
@@ -161,7 +161,7 @@ def test_missing_model_fails(run, out, capsys):
 def test_garbled_values_line_fails(run, out, capsys, line):
     with open(run / "spec" / "values.csv", "a") as values:
         values.write(line + "\n")
-    assert_fails_and_writes_nothing(run, out, capsys, "values.csv line 18")
+    assert_fails_and_writes_nothing(run, out, capsys, "values.csv line 21")
 
 
 def test_missing_values_fails(run, out, capsys):

@@ -11,11 +11,12 @@ count, plate size). After each run it prints the wiring table below, so the figu
 ![pa_core](pa_core_layout.png)
 
 The core is 198.2 um by 72.2 um, with signoff's `pa_core.area_um2` = 14298 and `pa_core.wiring_fF` =
-341.7 fF. The wiring figure rose from 308.4 fF when the driver's ground was split from the array's, because
-the 33.3 fF between drv_vss and vss now counts as wiring. In `signoff run signoff/pa_core.toml` on the split
-ground, DRC found no error, LVS matched 41 devices and 8 ports, the layout fault was caught, and the function
-bench's gain on the extracted core was 19.1 dB at typ, 13.1 dB at slow_hot, 17.6 dB at slow_cold and 23.9 dB
-at fast_cold. The matches had been tuned around the earlier shared ground, and were not retuned for this run.
+347.2 fF. The wiring figure rose from 308.4 fF when the driver's ground was split from the array's, because
+the 33.3 fF between drv_vss and vss now counts as wiring, and from 341.7 fF when TopMetal1 was laid over the
+array's ground bars. In `signoff run signoff/pa_core.toml` with the array's four ties, DRC found no error,
+LVS matched 42 devices, the layout fault was caught, and the function bench's gain on the extracted core was
+20.0 dB at typ, 13.8 dB at slow_hot, 18.5 dB at slow_cold and 24.9 dB at fast_cold. The matches had been
+tuned around the earlier shared ground, and were not retuned for this run.
 
 ## Floorplan
 
@@ -45,8 +46,9 @@ at fast_cold. The matches had been tuned around the earlier shared ground, and w
   plane apart, so that they share no inductance. The array's return is vss. Metal5 bars run along the outer
   side of each of its rows, with ptap1 substrate ties under them and the bypass bottom plates merged into
   them, and the two bars are joined at both ends. The output reference's ballast and bypass return to them
-  too. vss is labelled at the middle of each bar, and since it holds every substrate tie, it is also the
-  substrate of both stages. The driver's return is drv_vss, on metal only. Its Metal5 and TopMetal1 bars
+  too. Over each half row's bar lies a 2.5 um TopMetal1 strip, kept 1.64 um clear of the bypasses' top
+  plates, and vss is labelled on it between the two units of each half row, four ties in all. Since vss
+  holds every substrate tie, it is also the substrate of both stages. The driver's return is drv_vss, on metal only. Its Metal5 and TopMetal1 bars
   run along the outer side of each row and are joined at the right end, where the reference's emitter
   lands. The reference's cmim has its bottom plate on the lower bar, so that it holds ib_drv still against the
   driver's own emitters. Returned to vss, it would put the array's ground voltage on the driver's bases
@@ -79,10 +81,8 @@ loop inductance is lower. Read these figures as upper estimates, within about 30
 | drv_b | base bus, bar to outer unit (2) | M1+M2 | 48.1 | 1.0 | 40.2 each |
 | drv_c | tap leg, trunk to port | TM2 | 8.9 | 3.0 | 3.1 |
 | drv_c | trunk, centre to outer pillar (2) | TM1+TM2 | 19.9 | 4.8 | 7.1 each |
-| vss | array's lower bar, tie to outer unit (2) | M5 | 31.6 | 3.6 | 20.6 each |
 | vss | array's end bars, lower to upper bar (2) | M5 | 52.2 | 4.2 | 37.9 each |
-| vss | array's bar, tie to the inner unit (4) | M5 | 11.8 | 3.6 | 5.5 each |
-| vss | array's bar, inner to outer unit (4) | M5 | 19.7 | 3.6 | 11.1 each |
+| vss | array's bar, tie to each unit beside it (8) | M5+TM1 | 9.8 | 2.5 | 3.6 each |
 | vss | bypass plate, ballast's lower end to the bar (8) | M5 | 16.6 | 18.7 | 4.3 each |
 | drv_vss | driver emitter stack to its bar (8) | TM1 (+M3..M5) | 5.3 | 7.4 | 1.1 each |
 | drv_vss | driver's bar, tie to each emitter beside it (8) | M5+TM1 | 6.6 | 3.0 | 1.9 each |
@@ -98,7 +98,7 @@ current that it carries, and with parallel branches divided. This gives the valu
 | xwire_out_b (array base feed) | 20 pH (feed 16.5, bar 1.1, buses 2.5) |
 | xwire_drv_b (driver base) | 9 pH; the final drawing gives 8.3 pH (strap 0.9, bar 1.3, buses 6.1) |
 | xwire_drv_c (driver collector) | 5 pH; the final drawing gives 4.8 pH (leg 3.1, trunk 1.7) |
-| xwire_vss (array's ground) | 2.6 pH with both ties strapped (5.2 pH a row: plates 1.1, bar 2.8 to the inner units and 1.4 beyond) |
+| xwire_vss (array's ground) | 1.0 pH with all four ties strapped (4.0 pH a tie: plates 2.15, bar 1.8) |
 | xwire_drv_vss (driver's ground) | 0.4 pH with all four ties strapped (1.5 pH a tie: stacks 0.55, bar 0.95) |
 
 The driver's two values were taken before the gaps between its units were narrowed, and stay
@@ -108,30 +108,30 @@ capacitance, and the match was tuned with it in place.
 
 **The ground is carried.** Every cell's ground port is vss, and the benches tie vss to node 0, which stands for
 the chip's ground plane at the pads. The core has two drawn grounds, so two ind_q15 carry them to the plane:
-`xwire_vss` (2.6 pH) for the array's return and the substrate, and `xwire_drv_vss` (0.4 pH) for the driver's.
+`xwire_vss` (1.0 pH) for the array's return and the substrate, and `xwire_drv_vss` (0.4 pH) for the driver's.
 Nothing else lies between either port and the plane, and the two share no element. An earlier cut had one
 ground net carried as one 3 pH `xwire_vss`, through which both stages returned. That shared inductance closed
 a loop from the array's current into the driver's input (`doc/failures/shared-core-ground.md`), and
 pa_match_12 and pa_match_23 were retuned with it in place.
 
-Each value is read from the script's wiring table. The array's rows are alike. Each is tied at the middle of
-its bar, and each unit's current runs from the ballast's lower end along its bypass's bottom plate to the bar,
-then along the bar to the tie. The four plates are in parallel, each half of the bar carries two units'
-current to the inner unit, and one unit's beyond, which gives 5.2 pH a row and 2.6 pH for the two rows. Each
-driver tie takes the two units beside it, each through its emitter stack and 6.6 um of bar. That gives 1.5 pH
-a tie, and the four ties in parallel give 0.4 pH. The driver's reference returns its 1 mA at the right end
+Each value is read from the script's wiring table. Each array tie takes the two units beside it. Each unit's
+current runs from the ballast's lower end along its bypass's bottom plate to the bar, then 9.8 um along the
+bar to the tie. The bar is counted as Metal5 and TopMetal1 stacked, at the TopMetal1's 2.5 um width. That gives
+4.0 pH a tie, and the four ties in parallel give 1.0 pH. The end bars join the rows but carry little current
+once every tie is strapped, and are left out. Each driver tie takes the two units beside it, each through its
+emitter stack and 6.6 um of bar. That gives 1.5 pH a tie, and the four ties in parallel give 0.4 pH. The driver's reference returns its 1 mA at the right end
 of the bars, and its bypass returns the small RF current of ib_drv onto the lower bar. Both are left out.
 
-With nothing retuned, the split moved the crossing corners as follows. The figures come from
-`signoff sim benches/crossings.toml` (sparams at slow_hot, passives_fast and capacitors_slow, stability at
-capacitors_slow) with the extracted core, before and after the split.
+With nothing retuned, the split and then the array's four ties moved the crossing corners as follows. The
+figures come from `signoff sim benches/crossings.toml` (sparams at slow_hot, passives_fast and
+capacitors_slow, stability at capacitors_slow) with the extracted core of each drawing.
 
-| Figure | one shared 3 pH | split, 2.6 and 0.4 pH |
-|---|---|---|
-| S21 at 61.5 GHz, slow_hot (dB) | 13.55 | 13.17 |
-| S21 at 61.5 GHz, passives_fast (dB) | 13.21 | 12.34 |
-| mu_min at capacitors_slow | 0.369 at 44.5 GHz | 1.060 at 42.5 GHz |
-| encirclements at capacitors_slow | 2 | 0 |
+| Figure | one shared 3 pH | split, 2.6 and 0.4 pH | four array ties, 1.0 and 0.4 pH |
+|---|---|---|---|
+| S21 at 61.5 GHz, slow_hot (dB) | 13.55 | 13.17 | 13.83 |
+| S21 at 61.5 GHz, passives_fast (dB) | 13.21 | 12.34 | 12.72 |
+| mu_min at capacitors_slow | 0.369 at 44.5 GHz | 1.060 at 42.5 GHz | 1.053 at 42.5 GHz |
+| encirclements at capacitors_slow | 2 | 0 | 0 |
 
 The loop through the shared ground added gain along with the instability, and the matches were tuned with it,
 so the split costs gain until they are retuned. In scratch runs of the same sparams bench with xwire_vss at
