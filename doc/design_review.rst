@@ -411,8 +411,84 @@ The reviewer also found these to hold: the mode_peak case by hand (the bias rise
 than the feed's RC, so each instant is a steady state at partial bias), a leakage near 1 uA
 with en low at ff, 85 C and 1.32 V, no headroom lost with nothing in series with the mirror
 outputs, and an isolation estimate near -45 dB. The isolation estimate did not hold once the
-tuned matches were simulated (-28 dB), and the pre-driver base now carries a shunt switch for it
-(``doc/failures/power-down-isolation.md``).
+tuned matches were simulated (-28 dB). A shunt switch at the pre-driver base was tried for it
+in scratch copies, and ``doc/failures/power-down-isolation.md`` records the attempts and what
+the circuits as built carry.
+
+Review of the crossings and the detector plan
+---------------------------------------------
+
+The crossings were run on the design of commit 93798a2 (extracted core, schematic elsewhere,
+sparams, stability and function at the five corners of ``benches/crossings.toml``). One reviewer
+who had no part in the plan then worked cases through its sections on robustness over process
+and on the output power detector, by reading and hand calculation. The cases below and the
+runs that cover them are on the circuits that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - At capacitors_slow mu was 0.37 at 44.5 GHz with two encirclements, at passives_slow 0.92
+       with two, and at capacitors_typical 0.80. The amplifier oscillated where fast transistors
+       met typical or slow capacitors. Case 20 had fixed this once with a 135 ohm pre-driver R_B,
+       which went back to 373 ohm for gain after the ground retune, judged at the CI corners only.
+     - serious
+     - The driver's and the array's ground returns are drawn apart, pa_match_12 is a conjugate
+       match again, the narrow dampers are gone, the port carries a low-Q arm near 135 GHz and
+       R_B is 270 ohm. capacitors_slow is a fifth CI corner, and mu is at least 1.138 with no
+       encirclement at all nine corners (``doc/failures/crossing-stability.md``).
+     - mu and nyquist at the five CI corners; ``make crossings`` recorded in
+       ``doc/crossings.md``
+   * - 39
+     - Damping and the isolation switch spend gain that the slow corners lacked. S21 had 0.5 dB
+       to spare at slow_hot and 0.2 dB at passives_fast, and the 135 ohm R_B and the switch cost
+       0.4 and 0.33 dB.
+     - serious
+     - The loss-free step came first. The split ground and the conjugate driver match gave back
+       about 2.5 dB at slow_hot, and each damper was priced at slow_hot and passives_fast before
+       it was adopted. S21 at 61.5 GHz is now 16.27 dB at slow_hot and 15.28 dB at passives_fast.
+     - s21_center at the five CI corners; passives_fast in ``make crossings``
+   * - 40
+     - A driver collector feed resistor cannot follow the drive. The driver runs near class A,
+       so most of its drop is static, and a feed that brings the fast_cold crest to 1.55 to 1.6 V
+       lowers the slow_hot trough toward the driver's base.
+     - serious
+     - The crest fell with the split ground. The array's return is its own 1.0 pH instead of the
+       shared 3 pH, so the array needs less base drive, and at fast_cold's P1dB the driver swings
+       about 0.24 V each way instead of 0.42 V. The crest is 1.49 V at fast_cold and the trough
+       at slow_hot and 1.08 V rose from 0.78 to 0.85 V, so no corner pays. A static feed of
+       7.9 ohm of rppd, tried first on the old design, gave 1.55 V for a trough of 0.70 V
+       (``doc/failures/driver-collector-crest.md``).
+     - the project's row driver_peak at every corner and 1.32 V; the compress bench prints
+       the trough beside it
+   * - 41
+     - An untrimmed detector with a small tap into a bare base moves by about 1.7 to 2 dB at the
+       capacitor crossings, and one detector and replica pair has about 3.6 mV of offset at 1 sigma.
+     - serious
+     - Open. The output power detector is not built yet.
+     - open, with the detector
+   * - 42
+     - The detector's loading judged as absorbed power always passes, while S22 at fast_cold is
+       the binding limit, and its range above P1dB cannot be read from the compress staircase.
+     - serious
+     - Open. The output power detector is not built yet.
+     - open, with the detector
+   * - 43
+     - The first two stages ran at 0.5 mA an emitter, where one emitter's fT at slow_hot is 182
+       GHz against 245 GHz at 1.5 mA, so gain was left unused at no power.
+     - moderate
+     - Tried and not adopted. A denser pre-driver or driver sits one higher Vbe above its
+       reference, so the reference collector reached 0.92 V at slow_cold, over the
+       specification's 0.9 V for a cold reference, and the denser driver's idle current followed
+       rsil's process spread (13.5 to 20.1 mA). The gain came from the split ground and the
+       retuned matches instead (case 39).
+     - the bias deck of ``make crossings``; ``doc/failures/crossing-stability.md``
 
 Changes since the review
 ------------------------
@@ -427,8 +503,9 @@ The circuits follow the revised plan with these differences.
   and 16 mA raised op1db there by 0.7 dB (``doc/failures/op1db-short.md``).
 - The output network carries a 50 ohm damper resonant near 125 GHz at its port, since the
   low-pass match alone left |S22| near 0.96 at 130 GHz and mu at 1.04.
-- The base feeds are 135, 100 and 50 ohm, one to five times the stage input at 61.5 GHz rather
-  than ten (the pre-driver's was 270 ohm until case 20). Isolating all three with an ideal choke in a scratch copy of the whole amplifier
+- The base feeds are 270, 100 and 50 ohm, one to five times the stage input at 61.5 GHz rather
+  than ten. The pre-driver's was 270 ohm until case 20, then 135 ohm, 373 ohm after the ground
+  retune, and 270 ohm again since case 38. Isolating all three with an ideal choke in a scratch copy of the whole amplifier
   (extracted core) raised S21 by 1.9 dB at slow_hot but dropped mu at fast_cold from 1.10 to
   0.61 in the series-loss form, so their loading is part of the amplifier's stability margin and
   they stay. The figures are from the six-unit driver, before it moved to 16 mA.

@@ -67,6 +67,15 @@ whole amplifier (extracted core, schematic elsewhere) in both loss forms.
   4.10 mA at typ to 3.51 mA at slow_cold and passives_fast. The reference collector reached
   0.921 V at slow_cold, over the specification's 0.9 V for a cold reference, and any denser
   stage raises it, since the stage and its reference sit at one Vbe.
+- The array's return tied to the plane at four points instead of two (1.0 pH for 2.6 pH)
+  gave 0.66 and 0.38 dB with the old matches, and mu at capacitors_slow stayed at 1.05. It is
+  kept.
+- The driver as four Nx = 4 units at 1 mA an emitter, with a 31 ohm rsil in its reference's
+  emitter, gave 15.40 and 14.64 dB with the old matches (from 13.83 and 12.72 dB), part of it
+  from the halved wiring capacitance of the smaller drawing. It is not used, for the reason
+  that rules out the denser pre-driver. The bias deck put the driver's reference collector at
+  0.920 V at slow_cold, and its idle current followed rsil's process spread, from 13.5 mA at
+  passives_fast to 20.1 mA at passives_slow (16.1 mA at typ).
 - The input match's damper at 30 ohm instead of 18.5 ohm cost 1.54 and 1.23 dB.
 - For the 130 GHz edge, a 50 ohm and 15 fF arm at the port reached only mu 1.09 to 1.10
   and cost 0.30 dB at slow_hot. 27 ohm and 10 fF at the port or at the match's middle node changed
@@ -86,32 +95,25 @@ whole amplifier (extracted core, schematic elsewhere) in both loss forms.
   without the arm |S22| reached 0.96 at 130 GHz and mu 1.04 at slow_cold in the series form
   (the note "mu fell to 1.02 near 125 GHz").
 
-With these changes every target of the crossings is met at all nine corners, on the split
-core. mu is at least 1.15 in both loss forms, and its least value now sits near 14 GHz in the
-parallel form, where the port terminations set it, except at fast_cold (1.19 at 110.5 GHz,
-series form). No probe encircles.
+With these changes every target of the crossings is met at all nine corners on the split
+core, with the array's return at 1.0 pH. mu is at least 1.138 in both loss forms, its least
+value sits near 14 GHz in the parallel form where the port terminations set it, except at
+capacitors_slow (45 GHz), and no probe encircles. S21 at 61.5 GHz is 2.3 dB over the
+specification's 13 dB at passives_fast and 3.3 dB at slow_hot.
 
 | Figure | typ | slow_hot | slow_cold | fast_cold | fast_hot_low | passives_slow | passives_fast | capacitors_typical | capacitors_slow |
 |---|---|---|---|---|---|---|---|---|---|
-| S21 at 61.5 GHz (dB) | 22.39 | 15.81 | 20.77 | 28.00 | 22.58 | 29.32 | 15.00 | 28.91 | 29.65 |
-| S21 from 58 to 65 GHz, least (dB) | 21.73 | 14.73 | 19.91 | 27.44 | 21.95 | 28.94 | 14.33 | 28.41 | 29.27 |
-| S11 from 58 to 65 GHz, worst (dB) | -15.3 | -21.2 | -17.5 | -10.0 | -12.4 | -17.0 | -14.2 | -12.4 | -14.3 |
-| S22 from 58 to 65 GHz, worst (dB) | -8.9 | -8.4 | -9.4 | -9.1 | -7.8 | -10.3 | -7.6 | -9.9 | -10.2 |
-| mu, least of both forms | 1.178 | 1.152 | 1.159 | 1.193 | 1.201 | 1.160 | 1.200 | 1.191 | 1.177 |
+| S21 at 61.5 GHz (dB) | 22.96 | 16.27 | 21.43 | 28.70 | 23.06 | 30.32 | 15.28 | 29.75 | 30.67 |
+| S21 from 58 to 65 GHz, least (dB) | 22.50 | 15.25 | 20.74 | 28.32 | 22.55 | 30.31 | 14.68 | 29.55 | 30.63 |
+| S11 from 58 to 65 GHz, worst (dB) | -14.4 | -21.0 | -16.6 | -9.8 | -12.3 | -15.0 | -14.1 | -11.2 | -12.6 |
+| S22 from 58 to 65 GHz, worst (dB) | -8.7 | -8.5 | -9.6 | -8.3 | -7.3 | -10.7 | -7.3 | -9.6 | -10.6 |
+| mu, least of both forms | 1.179 | 1.152 | 1.160 | 1.208 | 1.201 | 1.160 | 1.201 | 1.192 | 1.138 |
 | encirclements | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| gain_tran (dB) | 22.36 | 15.79 | 20.75 | 27.96 | 22.56 | 29.27 | 14.98 | 28.86 | 29.60 |
-
-The pre-driver's idle current is 4.21 mA at typ and 3.88 to 4.49 mA elsewhere, and the highest
-reference collector is 0.894 V at slow_cold, as before. Quiescent power at typ is 48.5 mW.
-The compress bench gave an output P1dB of 4.47 dBm at slow_hot (5.55 dBm at 1.32 V) and
-10.80 dBm at fast_cold, where the array's collector peaks at 1.53 V and the driver's at 1.53 V,
-against 1.66 V before.
+| gain_tran (dB) | 22.94 | 16.25 | 21.40 | 28.66 | 23.03 | 30.26 | 15.25 | 29.69 | 30.60 |
 
 The failing figures come from `signoff sim benches/crossings.toml stability` at capacitors_slow
 and passives_slow on the design with the shared ground, and the fixed ones from `signoff sim
-benches/crossings.toml sparams stability function bias` at the nine corners, both on the
-extracted core with every other block from its schematic. The compress and quiescent
-figures are from `signoff sim signoff/ricker_tx.toml compress quiescent` at slow_hot and
-fast_cold and quiescent at typ. Compress did not run at the other corners or over mismatch
-samples. The steps of the fix were priced in
-scratch AC runs of the same netlists.
+benches/crossings.toml sparams stability function` at the nine corners on commit 0eb1b7d, both
+on the extracted core with every other block from its schematic. The steps of the fix were
+priced in scratch AC runs of the same netlists, on the split core with the array's return at
+2.6 pH.

@@ -21,3 +21,8 @@ probes now sweep at 12800 points a decade (49 s of CPU at fast_cold). S22 at fas
 -5.72 to -5.29 dB, against the -5 dB limit. The figures are from scratch `signoff sim` runs of
 commit 9122c73 and its copies (extracted core, schematic elsewhere) and from the CI run of
 cb041e3.
+
+## Later
+With the driver's return drawn apart from the array's, the feature near 119 GHz no longer
+encircles at any of the nine corners of the crossings, and the 119 GHz arm was removed (note
+"Crossing stability"). The probes still sweep at 12800 points a decade.

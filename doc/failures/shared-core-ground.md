@@ -46,3 +46,9 @@ The figures come from `signoff sim signoff/ricker_tx.toml` on the extracted core
 stability at the four corners, `benches/crossings.toml` at its five), and the loop gain from
 scratch AC runs of the schematic driver and array with the driver's ground driven and the
 array's returned through 3 pH.
+
+## Later
+The driver's and the array's returns are now drawn apart, each with its own ties to the plane
+(0.4 pH for the driver, 1.0 pH for the array), so the loop no longer exists. pa_match_12 is a
+conjugate match again, the 95 GHz arm of pa_match_23 is gone, and the port's arm is a low-Q
+one near 135 GHz. The crossings are met at all nine corners (note "Crossing stability").
