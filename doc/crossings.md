@@ -43,51 +43,45 @@ moved from the quarter before.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot_low | passives_slow | passives_fast | capacitors_typical | capacitors_slow | Met |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| s21_center (dB) | at least 13 | CI | CI | CI | CI | 22.87 | 30.31 | 14.89 | 29.72 | 30.68 | yes |
-| s21_band (dB) | at least 10 | CI | CI | CI | CI | 22.20 | 30.23 | 14.17 | 29.35 | 30.56 | yes |
-| s11_band (dB) | at most -8 | CI | CI | CI | CI | -14.14 | -13.49 | -15.18 | -11.51 | -11.49 | yes |
-| s22_band (dB) | at most -5 | CI | CI | CI | CI | -9.02 | -14.92 | -9.04 | -12.50 | -14.62 | yes |
-| mu | at least 1.05 | CI | CI | CI | CI | 1.195 | 1.111 | 1.195 | 1.106 | 1.069 | yes |
-| nyquist | at most 0 | CI | CI | CI | CI | 0 | 0 | 0 | 0 | 0 | yes |
-| gain_tran (dB) | at least 13 | CI | CI | CI | CI | 22.84 | 30.25 | 14.86 | 29.67 | 30.62 | yes |
-| highest reference collector (V) | under 0.9 when cold | 0.849 | 0.811 | 0.894 | 0.876 | 0.787 | 0.876 | 0.810 | 0.876 | 0.876 | yes |
-| worst mirror error (%) | at most 3 at slow_cold | +1.06 | -0.15 | -2.58 | +2.39 | +1.22 | +2.79 | -0.34 | +2.39 | +2.39 | yes |
-| pre-driver idle current (mA) | none | 4.19 | 4.01 | 3.94 | 4.41 | 4.16 | 4.41 | 4.01 | 4.41 | 4.41 | |
-| driver idle current (mA) | none | 16.50 | 15.48 | 15.51 | 17.57 | 16.49 | 17.62 | 15.39 | 17.57 | 17.57 | |
-| output idle current (mA) | none | 16.23 | 15.28 | 15.27 | 17.13 | 16.25 | 17.09 | 15.27 | 17.13 | 17.13 | |
+| s21_center (dB) | at least 13 | CI | CI | CI | CI | 23.06 | 30.32 | 15.28 | 29.75 | CI | yes |
+| s21_band (dB) | at least 10 | CI | CI | CI | CI | 22.55 | 30.31 | 14.68 | 29.55 | CI | yes |
+| s11_band (dB) | at most -8 | CI | CI | CI | CI | -12.29 | -15.03 | -14.06 | -11.23 | CI | yes |
+| s22_band (dB) | at most -5 | CI | CI | CI | CI | -7.28 | -10.73 | -7.26 | -9.64 | CI | yes |
+| mu | at least 1.05 (1.10 aimed) | CI | CI | CI | CI | 1.201 | 1.160 | 1.201 | 1.192 | CI | yes |
+| nyquist | at most 0 | CI | CI | CI | CI | 0 | 0 | 0 | 0 | CI | yes |
+| gain_tran (dB) | at least 13 | CI | CI | CI | CI | 23.03 | 30.26 | 15.25 | 29.69 | CI | yes |
+| highest reference collector (V) | under 0.9 when cold | 0.849 | 0.811 | 0.894 | 0.876 | 0.787 | 0.877 | 0.810 | 0.876 | 0.876 | yes |
+| worst mirror error (%) | at most 3 at slow_cold | +1.63 | -0.24 | -4.10 | +3.80 | +2.01 | +4.66 | -0.70 | +3.80 | +3.80 | no |
+| pre-driver idle current (mA) | none | 4.21 | 4.00 | 3.88 | 4.47 | 4.19 | 4.49 | 3.99 | 4.47 | 4.47 | |
+| driver idle current (mA) | none | 16.60 | 15.46 | 15.27 | 17.81 | 16.62 | 17.95 | 15.33 | 17.81 | 17.81 | |
+| output idle current (mA) | none | 16.42 | 15.34 | 15.12 | 17.50 | 16.47 | 17.57 | 15.27 | 17.50 | 17.50 | |
 
 "CI" marks a figure that `signoff run` judges at that corner on every landing, so this run does
-not repeat it. A negative mirror error means the output gives less than its set current. The
-0.9 V bound on a cold reference collector is the specification's. The 3% bound on the mirror
-is the one that the bias design works to at slow_cold, and it is not a specification row.
+not repeat it. capacitors_slow is one of the CI corners now, and the same run gave it S21 of
+30.67 dB, mu of 1.138 at 45 GHz and no encirclement. A negative mirror error means the output
+gives less than its set current. The 0.9 V bound on a cold reference collector is the
+specification's. The 3% bound on the mirror is the one that the bias design works to at
+slow_cold, and it is not a specification row.
 
-Every figure comes from one `make crossings` on the circuits of commit 68a5307, with pa_core
+Every figure comes from one `make crossings` on the circuits of commit 0eb1b7d, with pa_core
 from its extracted layout and every other block from its schematic. That is `signoff sim
 benches/crossings.toml sparams stability function bias --corner
 fast_hot_low,passives_slow,passives_fast,capacitors_typical,capacitors_slow -j 2` and
 `signoff sim benches/crossings.toml bias --corner typ,slow_hot,slow_cold,fast_cold -j 2`.
 
-No block stops working and no row is missed at any crossing. The least margins are S21 at
-passives_fast (1.9 dB over its limit), where the slow transistors meet the lowest supply and the
-highest temperature, and mu at capacitors_slow (1.069), where the fast transistors give the most
-gain and the slow capacitors pull the input match's resonance toward 45 GHz. No crossing needed
-its own row in the project's configuration.
+No block stops working and no row of the specification is missed at any crossing. mu is at
+least 1.138 in both inductor loss forms with no encirclement, and S21 at 61.5 GHz is 2.3 dB over
+its limit at passives_fast, the least of the crossings. The mirror misses the 3% that the bias
+design works to: it gives 4.1% less than set at slow_cold and 4.7% more at passives_slow. The
+short L = 0.9 um mirror of the power-down mode widened its spread across corners, and the idle
+currents stay within 3.9 to 4.5, 15.3 to 18.0 and 15.1 to 17.6 mA. It stands in
+`signoff/pending` as mirror_error.
 
-capacitors_typical and capacitors_slow were added after a review of the design found mu of
--0.23 and -1.37 there near 45 GHz, where the pre-driver's input showed a negative resistance
-(design review, case 20). The pre-driver's base feed was lowered from 270 to 135 ohm, and these
-figures are with it.
-
-An earlier run of the same benches, on an intermediate version of the circuits with a six-unit
-driver and the first interstage matches, found S11 of -7.04 dB and a stability sweep that could
-not decide at passives_slow, and the output reference at 0.904 V with a 3.6% mirror error at
-slow_cold. The matches were tuned again over every corner and loss form, every reference moved to
-0.5 mA an emitter, and the mirror devices to 2 um, and this run is on the result. At that
-passives_slow case, the stability bench stopped because at `pre_c` the phase of 1 + G jumped
-0.37 turn between two points of its 400-a-decade sweep near 48.6 GHz. A rerun of its probe
-sweeps with 0.5 MHz steps from 40 to 60 GHz counted no encirclement at any probe in either loss
-form, so the bench had stopped for its sweep density and not for an oscillation. A check that
-cannot decide still fails, as it should.
+The crossings failed on the design with the shared core ground (mu 0.37 with two
+encirclements at capacitors_slow, 0.92 with two at passives_slow, 0.80 at capacitors_typical,
+on commit 93798a2). The note "Crossing stability" gives the loops and the fix. The cases of
+design review case 20, with fast transistors and typical or slow capacitors, are the crossings
+capacitors_typical and capacitors_slow.
 
 ## RF MIM run
 

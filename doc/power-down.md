@@ -104,9 +104,9 @@ raw file by `ricker_tx.power_down`.
 - The idle supply current that wake_up settles to is 40.39 mA at typ, 37.91 mA at slow_hot,
   37.26 mA at slow_cold and 43.02 mA at fast_cold, each taken from the last 100 ns of the same
   run's 600 ns on-phase and checked to have moved less than 0.2% from the 100 ns before.
-- pd_isolation is missed at three corners. The off stages still couple base to collector through
+- pd_isolation is missed at every corner. The off stages still couple base to collector through
   their own capacitance, and nothing in pa_bias can change that. The failure note "Isolation with
-  en low" records three attempts, and the row is listed in `signoff/pending`.
+  en low" records four attempts, and the row is listed in `signoff/pending`.
 - mode_peak applies -15.1 dBm, 0.2 dB over the input P1dB that the same CI run's compress bench
   found at fast_cold and 1.32 V (-15.32 dBm), before en rises and keeps it through shut-down.
   The collector peaks at 1.548 V 11.6 ns after en rises, while the bias is still coming up,
