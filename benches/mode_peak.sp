@@ -2,8 +2,9 @@ ricker-tx output collector peak over both enable edges at the P1dB drive
 .include circuits/ricker_tx.spice
 
 * DRIVE LEVEL
-* Input P1dB at fast_cold and 1.32 V from the compress bench (extracted core, schematic elsewhere)
-.param pin_dbm = -15.1
+* 0.2 dB over the input P1dB at fast_cold and 1.32 V from the compress bench (-16.90 dBm,
+* extracted core, schematic elsewhere)
+.param pin_dbm = -16.7
 .param emf = {sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))}
 
 * SUPPLY

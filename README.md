@@ -24,109 +24,132 @@ off from pa_bias and wakes it within about 120 ns (see the notes "Power-down mod
 ## Results
 
 Every figure below comes from one `signoff run signoff/ricker_tx.toml`, the one that `.ci/run`
-made in a fresh clone of commit cb041e3. pa_core was simulated from its extracted layout
+made in a fresh clone of commit 8d23038. pa_core was simulated from its extracted layout
 (capacitance only) and every other block from its schematic. signoff labels such rows
 "schematic" in its table, because not every block is extracted. The evm, model_p1db, oip3 and
 model_op1db rows come from the behavioural model. The table was written by
 `python -m ricker_tx.results_table` from that run's `build/signoff/ricker_tx/spec/values.csv`.
 `doc/datasheet.md` was generated from the same run.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | typ, 8 samples |
-|---|---|---|---|---|---|---|
-| s21_center | at least 13 dB | 20.9 | 13.5 | 18.3 | 27.4 |  |
-| s21_band | at least 10 dB | 18.7 | 11.3 | 15.8 | 25.8 |  |
-| s11_band | at most -8 dB | -16 | -15.1 | -14.7 | -9.84 |  |
-| s22_band | at most -5 dB | -7.88 | -9.94 | -12.2 | -5.29 |  |
-| mu | at least 1.05 | 1.15 | 1.09 | 1.09 | 1.17 |  |
-| nyquist | at most 0 | 0 | 0 | 0 | 0 |  |
-| op1db | at least 2 dBm | 8.5 | 4.32 | 5.35 | 11 |  |
-| vc_peak | at most 1.6 V | 1.5 | 1.43 | 1.45 | 1.54 |  |
-| pdc_quiescent | at most 50 mW | 48.5 |  |  |  |  |
-| pae (stretch) | at least 6 % | 10.3 |  |  |  |  |
-| gain_tran | at least 13 dB | 20.8 | 13.5 | 18.3 | 27.3 |  |
-| op1db_mismatch | at least 2 dBm |  |  |  |  | 8.11 |
-| evm | at most -22 dB | -37.4 | -37.9 | -36.9 | -36.1 |  |
-| model_p1db | at most 1 dB | 0.182 | 0.0951 | 0.529 | 0.426 |  |
-| oip3 (stretch) | at least 10 dBm | 17.4 | 13.1 | 11.8 | 17 |  |
-| model_op1db | at least 2 dBm | 8.26 | 4.17 | 4.75 | 10.4 |  |
-| pd_current | at most 10 uA | 1.21 | 1.16 | 1.08 | 1.34 |  |
-| wake_up | at most 200 ns | 86.7 | 115 | 94.4 | 53.5 |  |
-| shut_down | at most 200 ns | 14.8 | 20.3 | 19.6 | 10.5 |  |
-| pd_isolation | at most -30 dB | -29.1 | -30.3 | -29.1 | -28.3 |  |
-| mode_peak | at most 1.6 V |  |  |  | 1.55 |  |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | capacitors_slow | typ, 8 samples |
+|---|---|---|---|---|---|---|---|
+| s21_center | at least 13 dB | 23 | 16.3 | 21.4 | 28.7 | 30.7 |  |
+| s21_band | at least 10 dB | 22.5 | 15.2 | 20.7 | 28.3 | 30.6 |  |
+| s11_band | at most -8 dB | -14.4 | -21 | -16.6 | -9.79 | -12.6 |  |
+| s22_band | at most -5 dB | -8.71 | -8.51 | -9.6 | -8.33 | -10.6 |  |
+| mu | at least 1.05 | 1.18 | 1.15 | 1.16 | 1.21 | 1.14 |  |
+| nyquist | at most 0 | 0 | 0 | 0 | 0 | 0 |  |
+| op1db | at least 2 dBm | 7.6 | 4.33 | 4.9 | 10.8 | 9.72 |  |
+| vc_peak | at most 1.6 V | 1.47 | 1.43 | 1.43 | 1.54 | 1.56 |  |
+| pdc_quiescent | at most 50 mW | 48.5 |  |  |  |  |  |
+| pae (stretch) | at least 6 % | 8.71 |  |  |  |  |  |
+| gain_tran | at least 13 dB | 22.9 | 16.2 | 21.4 | 28.7 | 30.6 |  |
+| op1db_mismatch | at least 2 dBm |  |  |  |  |  | 7.43 |
+| evm | at most -22 dB | -37.9 | -37.5 | -38.7 | -36.5 | -38.2 |  |
+| model_p1db | at most 1 dB | 0.0706 | 0.0826 | 0.28 | 0.89 | 0.0171 |  |
+| oip3 (stretch) | at least 10 dBm | 15.4 | 13.5 | 15.3 | 19.2 | 18.9 |  |
+| model_op1db | at least 2 dBm | 7.43 | 4.2 | 5.11 | 9.87 | 9.45 |  |
+| driver_peak | at most 1.6 V | 1.42 | 1.37 | 1.38 | 1.49 | 1.39 |  |
+| pd_current | at most 10 uA | 1.21 | 1.16 | 1.08 | 1.34 | 1.34 |  |
+| wake_up | at most 200 ns | 87.1 | 115 | 95 | 54.7 | 64.3 |  |
+| shut_down | at most 200 ns | 14.9 | 20.2 | 19.8 | 10.5 | 10.5 |  |
+| pd_isolation | at most -30 dB | -25.8 | -26.2 | -25.1 | -27.1 | -25.3 |  |
+| mode_peak | at most 1.6 V |  |  |  | 1.55 |  |  |
 
-vc_peak is judged at 1.32 V at every corner, and mode_peak at fast_cold and 1.32 V only. Where
-a row is judged at 1.32 V or over samples, the worst value is shown. The rows from model_op1db
-down are the project's own (the behavioural model's own P1dB and the power-down mode) and are
-not in the locked limits.
+vc_peak and driver_peak are judged at 1.32 V at every corner, and mode_peak at fast_cold and
+1.32 V only. In that run the mode_peak bench still drove -15.1 dBm, the earlier design's input
+P1dB. Its drive is now -16.7 dBm, 0.2 dB over this design's (-16.90 dBm at fast_cold and 1.32 V),
+and a `signoff sim` run of that bench alone on the same circuits gives 1.540 V. Where a row is
+judged at 1.32 V or over samples, the worst value is shown. The rows from model_op1db down are
+the project's own (the behavioural model's own P1dB, the driver's collector and the power-down
+mode) and are not in the locked limits. capacitors_slow is a corner of the project's
+configuration, not of the locked limits.
 
 Every row is met at every corner except pd_isolation, which is listed in `signoff/pending` with
-its three recorded attempts. In that run both planted faults of the drawn core and the
-amplifier were caught, but the pa_match_12 fault's patch no longer applied to the retuned
-match, so signoff stopped with an error there and the verdict was SIGNOFF FAIL. The patch was
-rewritten against the retuned match, and the `.ci/run` of the next commit, b96f2b3, caught both
-faults. That run's figures are the same as the table's, and its verdict was SIGNOFF OPEN, with
-pd_isolation the one open item.
+its four recorded attempts. Both planted faults of the amplifier were caught (pa_match_12's DC
+block entered in fF on s21_center, the output feed a quarter of its width on model_op1db), and
+the verdict was SIGNOFF OPEN, with pd_isolation the one open item.
 
 The compress bench also prints these figures at each corner's P1dB, in the same run.
 
-| Figure at P1dB | typ | typ at 1.32 | slow_hot | slow_hot at 1.32 | slow_cold | slow_cold at 1.32 | fast_cold | fast_cold at 1.32 |
-|---|---|---|---|---|---|---|---|---|
-| driver collector crest (V) | 1.45 | 1.59 | 1.21 | 1.47 | 1.23 | 1.49 | 1.66 | 1.66 |
-| driver collector trough (V) | 0.797 | 0.882 | 0.776 | 0.98 | 0.803 | 1.01 | 0.83 | 0.83 |
-| output network loss, array to port (dB) | 1.11 | 1.11 | 1.26 | 1.26 | 1.23 | 1.23 | 0.98 | 0.98 |
-| array fundamental current (mA) | 44.1 | 48.7 | 28.5 | 33.2 | 32.1 | 37.3 | 55.3 | 55.3 |
-| array DC current (mA) | 29.8 | 32.4 | 20.4 | 22.7 | 21.5 | 24.4 | 39.7 | 39.7 |
-| array base bias sag (mV) | 3.02 | 3.63 | 3.21 | 4.25 | 1.7 | 2.15 | 1.86 | 1.86 |
+| Figure at P1dB | typ | typ at 1.32 | slow_hot | slow_hot at 1.32 | slow_cold | slow_cold at 1.32 | fast_cold | fast_cold at 1.32 | capacitors_slow | capacitors_slow at 1.32 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| driver collector crest (V) | 1.29 | 1.42 | 1.13 | 1.37 | 1.13 | 1.38 | 1.49 | 1.49 | 1.39 | 1.39 |
+| driver collector trough (V) | 0.95 | 1.06 | 0.85 | 1.07 | 0.893 | 1.12 | 1.01 | 1.01 | 1.11 | 1.11 |
+| output network loss, array to port (dB) | 1.18 | 1.18 | 1.35 | 1.35 | 1.3 | 1.3 | 1.03 | 1.03 | 1.27 | 1.27 |
+| array fundamental current (mA) | 40.3 | 43.2 | 28.9 | 32.9 | 30.8 | 34.7 | 54.6 | 54.6 | 53.7 | 53.7 |
+| array DC current (mA) | 28.4 | 30.2 | 21 | 23.1 | 21.6 | 23.9 | 40.3 | 40.3 | 35.6 | 35.6 |
+| array base bias sag (mV) | 2.62 | 2.97 | 3.52 | 4.45 | 1.62 | 1.95 | 1.71 | 1.71 | 1.31 | 1.31 |
 
-The driver's crest reaches 1.66 V at fast_cold and 1.59 V at typ at 1.32 V, over the 1.6 V that
-the architecture holds every collector to at fast_cold. No locked row judges it, and it stands in
-`signoff/pending` as driver_peak. `doc/compression-budget.md` splits the 1 dB of compression
-between the stages at slow_hot and fast_cold for the earlier design.
+The driver's crest is at most 1.49 V (fast_cold), and its trough at slow_hot and 1.08 V is
+0.85 V. `doc/compression-budget.md` splits the 1 dB of compression between the stages at
+slow_hot and fast_cold for an earlier design.
 
 The drawn core has its own configuration, `signoff/pa_core.toml`, whose run in the same `.ci/run`
 came back SIGNOFF PASS. DRC found no error, LVS matched, and the layout fault was caught by lvs.
 
-## Ground return and retune
+## Ground returns and crossings
 
-The core's ground is carried one level up as `xwire_vss` (3 pH, from the drawn bars), with the
-pre-driver's own estimate `xwire_pre_vss` (1.6 pH). Every port that was gnd is now vss, because
-ngspice joins every node named gnd to node 0 in each subcircuit. The output network has the 8 ohm
-feed and the final load pull's load. With the ground in place and nothing retuned the amplifier
-oscillated, because the driver and the array share that inductance
-(`doc/failures/shared-core-ground.md`). pa_match_12 now steps down to the driver's base less than
-a conjugate match and carries a damper near 119 GHz, pa_match_23 carries a damper near 95 GHz, the
-output port's damper sits near 110 GHz, and the pre-driver's R_B and the port terminations are
-lighter.
+Every cell's ground port is vss, because ngspice joins every node named gnd to node 0 in each
+subcircuit. The drawn core has two ground returns, each with its own ties to the plane, carried
+one level up as its own ind_q15: `xwire_drv_vss` (0.4 pH, the driver's emitters and its
+reference on `drv_vss`, four ties) and `xwire_vss` (1.0 pH, the array's ballasts and bypasses,
+its reference and the substrate on `vss`, four ties). The pre-driver's return is its own
+estimate, `xwire_pre_vss` (1.6 pH). Until this split the driver and the array returned through
+one shared 3 pH, which closed a loop from the array's current into the driver's input. The
+matches had been held stable at the four CI corners by narrow dampers near 95, 110 and 119 GHz,
+and the amplifier oscillated where fast transistors met typical or slow capacitors
+(`doc/failures/shared-core-ground.md`, `doc/failures/crossing-stability.md`).
 
-"Before" is the design of commit 1dfa1b5, without the ground inductance. Its op1db figures are
-those of the CI run of 2cccad2 (same circuits), and its S-parameters and mu come from `signoff sim`
-runs of sparams and stability on 1dfa1b5. "After" is the CI run of cb041e3 above. In every run
-pa_core was simulated from its extracted layout and every other block from its schematic.
+With the returns apart, pa_match_12 is a conjugate match again, the three narrow dampers are
+gone, the output port carries a 50 ohm arm of low Q near 135 GHz, and the pre-driver's R_B is
+270 ohm. capacitors_slow, the worst case of stability, is a fifth CI corner.
 
-| Figure | Limit | typ before | typ after | slow_hot before | slow_hot after | slow_cold before | slow_cold after | fast_cold before | fast_cold after |
-|---|---|---|---|---|---|---|---|---|---|
-| op1db (dBm) | at least 2 | 7.32 | 8.50 | 4.30 | 4.32 | 5.15 | 5.35 | 9.88 | 11.0 |
-| s21_center (dB) | at least 13 | 22.79 | 20.9 | 16.05 | 13.5 | 21.33 | 18.3 | 28.61 | 27.4 |
-| s11_band (dB) | at most -8 | -14.75 | -16.0 | -21.94 | -15.1 | -15.57 | -14.7 | -11.30 | -9.84 |
-| s22_band (dB) | at most -5 | -11.28 | -7.88 | -11.69 | -9.94 | -13.55 | -12.2 | -10.55 | -5.29 |
-| mu | at least 1.05 | 1.196 | 1.15 | 1.152 | 1.09 | 1.176 | 1.09 | 1.139 | 1.17 |
+"Before" is the design of commit 93798a2 (its CI run for the four corners, `signoff sim
+benches/crossings.toml` for capacitors_slow and passives_fast). "After" is the CI run of commit 8d23038 for the five
+CI corners and `make crossings` on commit 0eb1b7d for passives_fast. In every run pa_core was
+simulated from its extracted layout and every other block from its schematic.
 
-The ground costs about 2.5 dB of S21 at slow_hot, which leaves 0.5 dB of margin there, and S22
-at fast_cold keeps 0.29 dB. The output network loses 0.98 to 1.26 dB from the array to the port,
-within the 1.5 dB that the architecture budgets.
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold | capacitors_slow | passives_fast |
+|---|---|---|---|---|---|---|---|
+| s21_center before (dB) | at least 13 | 20.9 | 13.5 | 18.3 | 27.4 | 27.8 | 13.2 |
+| s21_center after (dB) | at least 13 | 22.96 | 16.27 | 21.43 | 28.70 | 30.67 | 15.28 |
+| s11_band after (dB) | at most -8 | -14.4 | -21.0 | -16.6 | -9.79 | -12.6 | -14.1 |
+| s22_band before (dB) | at most -5 | -7.88 | -9.94 | -12.2 | -5.29 | -9.40 | -6.33 |
+| s22_band after (dB) | at most -5 | -8.71 | -8.51 | -9.60 | -8.33 | -10.6 | -7.26 |
+| mu before | at least 1.05 | 1.15 | 1.09 | 1.09 | 1.17 | 0.37 | 1.20 |
+| mu after | at least 1.05 | 1.18 | 1.15 | 1.16 | 1.21 | 1.14 | 1.20 |
+| encirclements before | at most 0 | 0 | 0 | 0 | 0 | 2 | 0 |
+| encirclements after | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| op1db before (dBm) | at least 2 | 8.50 | 4.32 | 5.35 | 11.0 | | |
+| op1db after (dBm) | at least 2 | 7.60 | 4.33 | 4.90 | 10.8 | 9.72 | |
+| driver crest at 1.32 V before (V) | 1.6, own row | 1.59 | 1.47 | 1.49 | 1.66 | | |
+| driver crest at 1.32 V after (V) | 1.6, own row | 1.42 | 1.37 | 1.38 | 1.49 | 1.39 | |
 
-- With the shorter power-down mirror the driver's input loop showed a narrow feature near
-  119 GHz at fast_cold in the series-loss form. At the stability bench's earlier 400 points a
-  decade it was a phase jump that the bench refuses, and at 12800 points a decade, without the
-  damper in pa_match_12, it counted two encirclements. The damper removes them, and the probes
-  now sweep at 12800 points a decade.
-- `make crossings` was run on the retuned design before the damper and before the finer sweep.
-  mu fell to 0.75 at passives_slow, 0.77 at capacitors_typical and 0.39 at capacitors_slow, near
-  50 GHz, where it had passed before the ground was carried. It was not run again, and it stands
-  in `signoff/pending` as crossings_stability.
-- slow_hot's input P1dB moved to -8.2 dBm, so the compress search and the model bench's sweeps
-  now stop at -6 dBm instead of -9 dBm. No corner stalled ngspice there in the run above.
+- The split alone returned no gain with the old matches (13.17 dB at slow_hot, from 13.55), since
+  the shared loop had been regenerative. The conjugate pa_match_12 gave back about 2.3 dB, the
+  four ties on the array's bars 0.4 to 0.7 dB, and the retuned pa_match_23 0.6 to 0.8 dB. Removing
+  the narrow dampers cost 0.14 and 0.25 dB at slow_hot and passives_fast, and R_B at 270 ohm
+  instead of 373 ohm 0.10 and 0.12 dB (scratch AC runs, note "Crossing stability").
+- S21 at 61.5 GHz is now 3.3 dB over the limit at slow_hot and 2.3 dB at passives_fast, the
+  least of the nine corners. mu is at least 1.138 in both inductor loss forms with no
+  encirclement at every CI corner and crossing, against the architecture's aim of 1.10.
+- op1db fell by 0.9 dB at typ and 0.45 dB at slow_cold, and rose by 0.01 dB at slow_hot, its
+  least corner. At typ the array delivers 40.3 mA of fundamental at P1dB against 44.1 mA
+  before, and the network loses 1.18 dB against 1.11 dB. The cause was not separated further.
+  PAE at typ is 8.7%, against 10.3% before and the stretch row's 6%.
+- A denser pre-driver or driver (1 mA an emitter) was tried for gain and not used: the stage
+  sits one higher Vbe above its reference, so the reference collector reached 0.92 V at
+  slow_cold, over the specification's 0.9 V for a cold reference.
+- The driver's crest fell because the array, with its own 1.0 pH return, needs less base
+  drive, so the driver swings about 0.24 V each way at fast_cold's P1dB instead of 0.41 V. Its
+  trough at slow_hot and 1.08 V rose from 0.78 to 0.85 V, so no corner pays for the crest
+  (`doc/failures/driver-collector-crest.md`, with three recorded attempts at a static feed on the
+  old design).
+- At fast_cold the driver's input loop has a narrow feature near 73 GHz in the series-loss form
+  that passes close to -1 without circling it. A shunt switch at the pre-driver base for
+  pd_isolation turns it into two encirclements, so that switch is not fitted
+  (`doc/failures/power-down-isolation.md`).
 
 ## Behavioural model
 
@@ -137,16 +160,20 @@ schematic elsewhere), then judges it with 16-QAM and two tones. `doc/behavioural
 describes the fit, where it departs from the plan and why, and the slips that were tried as its
 planted fault. The datasheet lists the fitted parameters at every corner.
 
-| Model bench figure, CI run of cb041e3 | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| output P1dB, transistors, model bench sweep (dBm) | 8.45 | 4.27 | 5.28 | 10.86 |
-| output P1dB, model, the model_op1db row (dBm) | 8.26 | 4.17 | 4.75 | 10.44 |
-| model against its own sweep, the model_p1db row (dB) | 0.18 | 0.10 | 0.53 | 0.43 |
-| worst AM-AM miss over the fitted levels (dB) | 0.10 | 0.04 | 0.18 | 0.18 |
-| ngspice CPU of the three sweeps (s) | 331 | 367 | 346 | 354 |
+| Model bench figure, CI run of 8d23038 | typ | slow_hot | slow_cold | fast_cold | capacitors_slow |
+|---|---|---|---|---|---|
+| output P1dB, transistors, model bench sweep (dBm) | 7.50 | 4.28 | 4.83 | 10.76 | 9.44 |
+| output P1dB, model, the model_op1db row (dBm) | 7.43 | 4.20 | 5.11 | 9.87 | 9.45 |
+| model against its own sweep, the model_p1db row (dB) | 0.07 | 0.08 | 0.28 | 0.89 | 0.02 |
+| worst AM-AM miss over the fitted levels (dB) | 0.10 | 0.03 | 0.23 | 0.27 | 0.17 |
+| ngspice CPU of the three sweeps (s) | 304 | 325 | 328 | 343 | 373 |
+
+model_p1db at fast_cold is 0.89 dB, 0.11 dB inside its limit, where the CI run of cb041e3 gave
+0.43 dB before the ground returns were drawn apart. The fit there stops at -13 dBm of input, and
+its worst AM-PM miss is 1.6 degrees against 0.3 degrees or less elsewhere.
 
 The model bench holds each level 3 ns, against 2τ and 5τ in the compress bench, so its own P1dB
-reads up to 0.18 dB under the compress bench's (fast_cold). `make twotone` ran two tones 20 dB
+reads up to 0.28 dB under the compress bench's (capacitors_slow). `make twotone` ran two tones 20 dB
 under the input P1dB through the transistors at typ on commit 31e7eb5, whose model bench code is
 that of the results' run. The transistors gave an OIP3 of 16.90 dBm and the model 17.48 dBm.
 
@@ -215,19 +242,24 @@ pa_match_out and pa_bias as of commit d4fd046. `doc/loadpull.png` shows its cont
 `build/gds/pa_core.gds` (`make layout`). The output array is two rows of four Nx = 4 units, halves
 A and B placed ABBA over BAAB, with each unit's ballast and bypass under its emitter, a symmetric
 collector tap on TopMetal2 and a symmetric base feed. The output reference sits beside the array,
-and the driver with its reference on the left. The core is 198.2 um by 72.2 um, and its
-extraction adds 308 fF of wiring capacitance. The wiring between the devices and the four signal
-ports is carried one level up in `ricker_tx` as ind_q15 elements sized from the drawn wires.
+and the driver with its reference on the left. The driver's emitters return on their own metal
+(`drv_vss`, no substrate ties) and the array's on `vss` with the substrate, each tied to the plane
+at four points. The core is 198.2 um by 72.2 um, and its extraction adds 347 fF of wiring
+capacitance, 33 fF of it between the two returns. The wiring between the devices and the four
+signal ports, and each ground return, is carried one level up in `ricker_tx` as ind_q15 elements
+sized from the drawn wires.
 `doc/core-layout.md` gives the floorplan and those sizes, and `doc/pa_core_layout.png` is the
 picture.
 
 ## Corners and crossings
 
-CI runs typ, slow_hot, slow_cold and fast_cold. The compress bench runs each corner again at
-1.32 V for vc_peak, and at eight fixed-seed mismatch samples at typ for op1db_mismatch. Outside
-CI, `make crossings` runs the short benches at the crossing corners and the bias deck everywhere,
-and `make rfcmim` runs sparams and function with the RF-path capacitors as cap_rfcmim.
-`doc/crossings.md` records both.
+CI runs typ, slow_hot, slow_cold and fast_cold from the locked limits, and capacitors_slow (ff,
+1.32 V, -20 C, res and hbt bcs, cap wcs), which `signoff/ricker_tx.toml` adds because fast
+transistors with slow capacitors come nearest to oscillating. The compress bench runs each corner
+again at 1.32 V for vc_peak and driver_peak, and at eight fixed-seed mismatch samples at typ for
+op1db_mismatch. Outside CI, `make crossings` runs the short benches at the four other crossing
+corners and the bias deck everywhere, and `make rfcmim` runs sparams and function with the
+RF-path capacitors as cap_rfcmim. `doc/crossings.md` records both.
 
 ## Running it
 
@@ -285,15 +317,19 @@ picture. `make loadpull`, `make crossings`, `make rfcmim` and `make twotone` run
 
 The first four times are the user and system CPU of `signoff sim ... --corner typ --samples 0`
 on one thread, with the extracted core, and so are the four power-down benches'. The compress, model, two-tone
-and load pull times are the ngspice CPU that their scripts print. Over the sixteen compress runs
-of the results' `signoff run` they were 516 to 746 s (746 s at slow_hot), so a compress run is
-over its budget by 187 to 314%. It holds two reference levels and about eight grid levels for
-11 ns each, and the two levels around P1dB for 26 ns, at a step of T/64. The model bench took
-331 to 367 s a corner in the same run, at the architecture's six CPU minutes, and the
-two-tone run of commit 31e7eb5 took 239 s. The rows of
-the whole `signoff run signoff/ricker_tx.toml` took 1770 s of wall time on 8 cores, most of it the
-sixteen compress runs (four corners, three more at 1.32 V, eight mismatch samples, and fast_cold
-once more at 1.32 V, which is its own supply), and `.ci/run` took 37 minutes in all. The model fault's reruns and the power-down benches are part of that.
+and load pull times are the ngspice CPU that their scripts print. Over the eighteen compress runs
+of the results' `signoff run` they were 449 to 728 s (728 s for a typ mismatch sample), so a
+compress run is over its budget by 149 to 304%. It holds two reference levels and about eight
+grid levels for 11 ns each, and the two levels around P1dB for 26 ns, at a step of T/64. The
+model bench took 304 to 373 s a corner in the same run, at the architecture's six CPU minutes,
+and the two-tone run of commit 31e7eb5 took 239 s. The rows of the whole `signoff run
+signoff/ricker_tx.toml` took 1889 s of wall time on 8 cores, most of it the eighteen compress
+runs (five corners, each again at 1.32 V, and eight mismatch samples), and `.ci/run` took
+45 minutes in all (02:04:40 to 02:49:14 UTC). The model fault's reruns and the power-down benches are part of that.
+The command benches of that run printed 12,641 s of ngspice CPU: 9,180 s for the eighteen
+compress runs, 1,673 s for the five model runs and 1,788 s for the model fault's five reruns.
+The CPU of the decks (sparams, stability, function, quiescent and the power-down benches) was
+not summed, and `.ci/run` itself was not timed for CPU.
 
 Every bench feeds vcc through 0.5 nH and 0.2 ohm, sinks IREF through a 100 uA source with
 1 Mohm across it, drives `rfin` from a 50 ohm source whose envelope ramps over 100 ps, loads

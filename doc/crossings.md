@@ -79,8 +79,8 @@ currents stay within 3.9 to 4.5, 15.3 to 18.0 and 15.1 to 17.6 mA. It stands in
 
 The crossings failed on the design with the shared core ground (mu 0.37 with two
 encirclements at capacitors_slow, 0.92 with two at passives_slow, 0.80 at capacitors_typical,
-on commit 93798a2). The note "Crossing stability" gives the loops and the fix. The cases of
-design review case 20, with fast transistors and typical or slow capacitors, are the crossings
+on commit 93798a2). The note "Crossing stability" gives the loops and the fix. The two cases of
+design review case 20, fast transistors with typical or with slow capacitors, are the crossings
 capacitors_typical and capacitors_slow.
 
 ## RF MIM run

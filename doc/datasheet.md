@@ -13,7 +13,7 @@ their references form pa_core, which is drawn, checked and extracted. All circui
 hand-written SPICE run in ngspice 45. An `en` input, high for on, switches the whole amplifier
 off from pa_bias and wakes it within about 120 ns (see the notes "Power-down mode").
 
-The results, model figures and plots below come from the signoff run in `build/signoff/ricker_tx`, whose verdict was SIGNOFF FAIL. Its report was written at 2026-12-22 20:58 UTC. The run was made from commit cb041e3. Of the 21 input files that the run's report lists, 2 differ or are missing in that tree (`build/gds/pa_core.gds`, `tests/faults/match_12_block_decimal.patch`).
+The results, model figures and plots below come from the signoff run in `build/signoff/ricker_tx`, whose verdict was SIGNOFF OPEN. Its report was written at 2026-12-23 02:49 UTC. The run was made from commit 8d23038. The 21 input files that the run's report lists have the same hash in that tree.
 
 In that run pa_core was simulated from its extracted layout (capacitance only) and every other block from its schematic. signoff labels such rows "schematic", because not every block is extracted, so this datasheet labels them "extracted core, schematic elsewhere". The model rows judge the behavioural model.
 
@@ -38,34 +38,36 @@ Every testbench feeds vcc through 0.5 nH and 0.2 ohm (bond wire and pad), sinks 
 | slow_hot | ss | 1.08 | 85 | wcs |
 | slow_cold | ss | 1.08 | -20 | wcs |
 | fast_cold | ff | 1.32 | -20 | bcs |
+| capacitors_slow | ff | 1.32 | -20 | bcs, wcs, bcs |
 
 Rows that are judged at another supply or over mismatch samples say so in the row definitions below.
 
 ## Results
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | typ, 8 samples | Unit | Source |
-|---|---|---|---|---|---|---|---|---|
-| s21_center | at least 13 | 20.9 | 13.5 | 18.3 | 27.4 |  | dB | extracted core, schematic elsewhere |
-| s21_band | at least 10 | 18.7 | 11.3 | 15.8 | 25.8 |  | dB | extracted core, schematic elsewhere |
-| s11_band | at most -8 | -16 | -15.1 | -14.7 | -9.84 |  | dB | extracted core, schematic elsewhere |
-| s22_band | at most -5 | -7.88 | -9.94 | -12.2 | -5.29 |  | dB | extracted core, schematic elsewhere |
-| mu | at least 1.05 | 1.15 | 1.09 | 1.09 | 1.17 |  |  | extracted core, schematic elsewhere |
-| nyquist | at most 0 | 0 | 0 | 0 | 0 |  |  | extracted core, schematic elsewhere |
-| op1db | at least 2 | 8.5 | 4.32 | 5.35 | 11 |  | dBm | extracted core, schematic elsewhere |
-| vc_peak | at most 1.6 | 1.5 | 1.43 | 1.45 | 1.54 |  | V | extracted core, schematic elsewhere |
-| pdc_quiescent | at most 50 | 48.5 |  |  |  |  | mW | extracted core, schematic elsewhere |
-| pae (stretch) | at least 6 | 10.3 |  |  |  |  | % | extracted core, schematic elsewhere |
-| gain_tran | at least 13 | 20.8 | 13.5 | 18.3 | 27.3 |  | dB | extracted core, schematic elsewhere |
-| op1db_mismatch | at least 2 |  |  |  |  | 8.11 | dBm | extracted core, schematic elsewhere |
-| evm | at most -22 | -37.4 | -37.9 | -36.9 | -36.1 |  | dB | model |
-| model_p1db | at most 1 | 0.182 | 0.0951 | 0.529 | 0.426 |  | dB | model |
-| oip3 (stretch) | at least 10 | 17.4 | 13.1 | 11.8 | 17 |  | dBm | model |
-| model_op1db | at least 2 | 8.26 | 4.17 | 4.75 | 10.4 |  | dBm | model |
-| pd_current | at most 10 | 1.21 | 1.16 | 1.08 | 1.34 |  | uA | extracted core, schematic elsewhere |
-| wake_up | at most 200 | 86.7 | 115 | 94.4 | 53.5 |  | ns | extracted core, schematic elsewhere |
-| shut_down | at most 200 | 14.8 | 20.3 | 19.6 | 10.5 |  | ns | extracted core, schematic elsewhere |
-| pd_isolation | at most -30 | -29.1 | -30.3 | -29.1 | -28.3 |  | dB | extracted core, schematic elsewhere |
-| mode_peak | at most 1.6 |  |  |  | 1.55 |  | V | extracted core, schematic elsewhere |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | capacitors_slow | typ, 8 samples | Unit | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| s21_center | at least 13 | 23 | 16.3 | 21.4 | 28.7 | 30.7 |  | dB | extracted core, schematic elsewhere |
+| s21_band | at least 10 | 22.5 | 15.2 | 20.7 | 28.3 | 30.6 |  | dB | extracted core, schematic elsewhere |
+| s11_band | at most -8 | -14.4 | -21 | -16.6 | -9.79 | -12.6 |  | dB | extracted core, schematic elsewhere |
+| s22_band | at most -5 | -8.71 | -8.51 | -9.6 | -8.33 | -10.6 |  | dB | extracted core, schematic elsewhere |
+| mu | at least 1.05 | 1.18 | 1.15 | 1.16 | 1.21 | 1.14 |  |  | extracted core, schematic elsewhere |
+| nyquist | at most 0 | 0 | 0 | 0 | 0 | 0 |  |  | extracted core, schematic elsewhere |
+| op1db | at least 2 | 7.6 | 4.33 | 4.9 | 10.8 | 9.72 |  | dBm | extracted core, schematic elsewhere |
+| vc_peak | at most 1.6 | 1.47 | 1.43 | 1.43 | 1.54 | 1.56 |  | V | extracted core, schematic elsewhere |
+| pdc_quiescent | at most 50 | 48.5 |  |  |  |  |  | mW | extracted core, schematic elsewhere |
+| pae (stretch) | at least 6 | 8.71 |  |  |  |  |  | % | extracted core, schematic elsewhere |
+| gain_tran | at least 13 | 22.9 | 16.2 | 21.4 | 28.7 | 30.6 |  | dB | extracted core, schematic elsewhere |
+| op1db_mismatch | at least 2 |  |  |  |  |  | 7.43 | dBm | extracted core, schematic elsewhere |
+| evm | at most -22 | -37.9 | -37.5 | -38.7 | -36.5 | -38.2 |  | dB | model |
+| model_p1db | at most 1 | 0.0706 | 0.0826 | 0.28 | 0.89 | 0.0171 |  | dB | model |
+| oip3 (stretch) | at least 10 | 15.4 | 13.5 | 15.3 | 19.2 | 18.9 |  | dBm | model |
+| model_op1db | at least 2 | 7.43 | 4.2 | 5.11 | 9.87 | 9.45 |  | dBm | model |
+| driver_peak | at most 1.6 | 1.42 | 1.37 | 1.38 | 1.49 | 1.39 |  | V | extracted core, schematic elsewhere |
+| pd_current | at most 10 | 1.21 | 1.16 | 1.08 | 1.34 | 1.34 |  | uA | extracted core, schematic elsewhere |
+| wake_up | at most 200 | 87.1 | 115 | 95 | 54.7 | 64.3 |  | ns | extracted core, schematic elsewhere |
+| shut_down | at most 200 | 14.9 | 20.2 | 19.8 | 10.5 | 10.5 |  | ns | extracted core, schematic elsewhere |
+| pd_isolation | at most -30 | -25.8 | -26.2 | -25.1 | -27.1 | -25.3 |  | dB | extracted core, schematic elsewhere |
+| mode_peak | at most 1.6 |  |  |  | 1.55 |  |  | V | extracted core, schematic elsewhere |
 
 Where a row is judged at another supply or over samples, the worst value is shown. A blank cell is a corner at which the row is not judged, and "not measured" is a row that the run did not produce.
 
@@ -87,6 +89,7 @@ Where a row is judged at another supply or over samples, the worst value is show
 | model_p1db | model against transistors, output P1dB, absolute difference |
 | oip3 | OIP3, model |
 | model_op1db | output P1dB of the fitted behavioural model at 61.5 GHz |
+| driver_peak | driver collector peak at the P1dB drive and 1.32 V, transistors, at vdd = 1.32 |
 | pd_current | vcc current with en low and IREF off, transistors |
 | wake_up | time from en rising until the idle supply current stays within 2% of its final value, transistors |
 | shut_down | time from en falling until the vcc current stays under 10 uA, transistors |
@@ -105,29 +108,29 @@ The points are the model bench's transistor sweeps at each corner's own supply (
 
 The model is memoryless. Its AM-AM is Rapp's with a third-order term, A_out = g·A·(1 + k3·A²) / (1 + (g·A/A_sat)^(2p))^(1/(2p)), and its AM-PM is φ(A) = α·A² / (1 + β·A²). A is the peak voltage across 50 ohm. The gain and the saturation level move linearly with the supply, g = g0 + g1·(vdd − vdd0) and A_sat = s0 + s1·(vdd − vdd0). The model bench fits them at each corner from its own transistor sweeps at vdd and vdd ± 5%.
 
-| Parameter | Unit | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| vdd0 | V | 1.2 | 1.08 | 1.08 | 1.32 |
-| gain (g0) | V/V | 11 | 4.74 | 8.22 | 23.3 |
-| gain_per_volt (g1) | 1/V | 5 | 3.01 | 8.6 | 10.4 |
-| saturation_v (s0) | V | 2.02 | 1.8 | 3.59 | 1.88 |
-| saturation_per_volt (s1) | V/V | 9.45 | 1.8 | 4.88 | 1.97 |
-| smoothness (p) |  | 4.21 | 0.858 | 0.637 | 2.04 |
-| cubic_per_v2 (k3) | 1/V² | -15.5 | -2.57 | -6.44 | -30.4 |
-| alpha_rad_per_v2 (α) | rad/V² | 16.5 | 2.04 | 10 | 119 |
-| beta_per_v2 (β) | 1/V² | 245 | 97 | 124 | 1.12e+03 |
-| input_limit_v (A_max) | V | 0.112 | 0.141 | 0.112 | 0.0708 |
+| Parameter | Unit | typ | slow_hot | slow_cold | fast_cold | capacitors_slow |
+|---|---|---|---|---|---|---|
+| vdd0 | V | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 |
+| gain (g0) | V/V | 14 | 6.49 | 11.8 | 27.2 | 34.1 |
+| gain_per_volt (g1) | 1/V | 5.9 | 3.73 | 9.2 | 10.2 | 13.2 |
+| saturation_v (s0) | V | 7.25 | 1.07 | 2.19 | 2.02 | 4.66 |
+| saturation_per_volt (s1) | V/V | 13.7 | 0.759 | 0.938 | 1.39 | 38.2 |
+| smoothness (p) |  | 0.642 | 0.975 | 11.1 | 1.36 | 2.79 |
+| cubic_per_v2 (k3) | 1/V² | -18.6 | 2.3 | -36.9 | -29.3 | -114 |
+| alpha_rad_per_v2 (α) | rad/V² | 19.3 | 4.82 | 15.9 | 118 | 106 |
+| beta_per_v2 (β) | 1/V² | 404 | 69.9 | 130 | 5.08e+03 | 2.47e+03 |
+| input_limit_v (A_max) | V | 0.0891 | 0.141 | 0.0708 | 0.0708 | 0.0447 |
 
-| Figure | Unit | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| EVM at 6 dB under P1dB, model | dB | -37.4 | -37.9 | -36.9 | -36.1 |
-| output P1dB, model against transistors | dB | 0.182 | 0.0951 | 0.529 | 0.426 |
-| output P1dB, transistors | dBm | 8.45 | 4.27 | 5.28 | 10.9 |
-| output P1dB, model | dBm | 8.26 | 4.17 | 4.75 | 10.4 |
-| small-signal gain, transistors | dB | 20.8 | 13.5 | 18.3 | 27.3 |
-| OIP3, model | dBm | 17.4 | 13.1 | 11.8 | 17 |
+| Figure | Unit | typ | slow_hot | slow_cold | fast_cold | capacitors_slow |
+|---|---|---|---|---|---|---|
+| EVM at 6 dB under P1dB, model | dB | -37.9 | -37.5 | -38.7 | -36.5 | -38.2 |
+| output P1dB, model against transistors | dB | 0.0706 | 0.0826 | 0.28 | 0.89 | 0.0171 |
+| output P1dB, transistors | dBm | 7.5 | 4.28 | 4.83 | 10.8 | 9.44 |
+| output P1dB, model | dBm | 7.43 | 4.2 | 5.11 | 9.87 | 9.45 |
+| small-signal gain, transistors | dB | 22.9 | 16.2 | 21.4 | 28.7 | 30.7 |
+| OIP3, model | dBm | 15.4 | 13.5 | 15.3 | 19.2 | 18.9 |
 
-The constellation below is the typical corner's 16-QAM signal through the model at the EVM drive, with the best complex gain removed (EVM -37.4 dB).
+The constellation below is the typical corner's 16-QAM signal through the model at the EVM drive, with the best complex gain removed (EVM -37.9 dB).
 
 ![16-QAM constellation](datasheet_constellation.png)
 
@@ -141,6 +144,7 @@ The two-port comes from two AC runs of the amplifier from 1 to 130 GHz (extracte
 | slow_hot | `spec/sparams/slow_hot/ricker_tx_slow_hot.s2p` |
 | slow_cold | `spec/sparams/slow_cold/ricker_tx_slow_cold.s2p` |
 | fast_cold | `spec/sparams/fast_cold/ricker_tx_fast_cold.s2p` |
+| capacitors_slow | `spec/sparams/capacitors_slow/ricker_tx_capacitors_slow.s2p` |
 
 `make sparams` runs the typical corner alone and leaves its file in `build/ricker_tx_typ.s2p`. Touchstone files are not committed.
 
@@ -166,7 +170,6 @@ These rows stand in `signoff/pending`. Each is still run and printed.
 
 | Item | Reason |
 |---|---|
-| `ricker_tx:spec:pd_isolation` | with en low the off stages still pass -28.3 to -30.3 dB (CI run of cb041e3) through their collector-base capacitance and the tuned matches; of three recorded attempts a 10 um shunt switch at the pre-driver base met the row at -33 dB but put two encirclements on the driver's input loop near 119 GHz at fast_cold, see doc/failures/power-down-isolation.md |
+| `ricker_tx:spec:pd_isolation` | with en low the off stages pass -25.2 to -27.1 dB at the five CI corners (scratch runs of the isolation bench on the circuits of commit 0eb1b7d) through their collector-base capacitance and the tuned matches; of four recorded attempts a 20 um shunt switch at the pre-driver base met the row at -31.6 dB worst for 0.44 dB of S21 at slow_hot, but put two encirclements on the driver's input loop near 73 GHz at fast_cold, so it was not adopted, see doc/failures/power-down-isolation.md |
 | `pdc_margin` | quiescent power at typ is 48.5 mW, 1.5 mW under the specification's 50 mW, and twelve scratch mismatch samples of an earlier mirror spread it from 44.2 to 52.4 mW; the row judges the nominal corner, which is met, and no power has been taken out yet |
-| `driver_peak` | the driver's collector crest at the P1dB drive reaches 1.66 V at fast_cold and 1.32 V, over the 1.6 V that the architecture holds every collector to, since the core's ground retune raised op1db there to 11 dBm; no locked row judges it |
-| `crossings_stability` | with the core's ground carried, mu falls to 0.39 to 0.77 at the capacitor and passive crossing corners of make crossings (schematic matches, extracted core), which passed before the retune |
+| `mirror_error` | the mirror outputs give 4.1% less than set at slow_cold and 4.7% more at passives_slow (make crossings on commit 0eb1b7d), over the 3% that the bias design works to, since the power-down mode moved the mirror to L = 0.9 um; no specification row judges it and the idle currents stay within 3.9 to 4.5, 15.3 to 18.0 and 15.1 to 17.6 mA |

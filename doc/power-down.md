@@ -84,19 +84,19 @@ points raised on the plan were handled as follows.
 
 ## Figures
 
-The figures come from the CI run of commit cb041e3 (the README's Results), on the design with
-the core's ground carried and the retuned matches, with pa_core from its extracted layout
-(capacitance only) and every other block from its schematic. The benches drive en through
-1 kohm with 100 ps edges and ramp IREF with it over 1 ns. The figures are read from each run's
-raw file by `ricker_tx.power_down`.
+The figures come from the CI run of commit 8d23038 (the README's Results), on the design with
+the core's ground returns drawn apart and the matches retuned for the crossings, with pa_core
+from its extracted layout (capacitance only) and every other block from its schematic. The
+benches drive en through 1 kohm with 100 ps edges and ramp IREF with it over 1 ns. The figures
+are read from each run's raw file by `ricker_tx.power_down`.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| pd_current | at most 10 uA | 1.21 | 1.16 | 1.08 | 1.34 |
-| wake_up | at most 200 ns | 86.7 | 115 | 94.4 | 53.5 |
-| shut_down | at most 200 ns | 14.8 | 20.3 | 19.6 | 10.5 |
-| pd_isolation | at most -30 dB | -29.1 | -30.3 | -29.1 | -28.3 |
-| mode_peak | at most 1.6 V | | | | 1.548 at 1.32 V |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | capacitors_slow |
+|---|---|---|---|---|---|---|
+| pd_current | at most 10 uA | 1.21 | 1.16 | 1.08 | 1.34 | 1.34 |
+| wake_up | at most 200 ns | 87.1 | 115 | 95.0 | 54.7 | 64.3 |
+| shut_down | at most 200 ns | 14.9 | 20.2 | 19.8 | 10.5 | 10.5 |
+| pd_isolation | at most -30 dB | -25.8 | -26.2 | -25.1 | -27.1 | -25.3 |
+| mode_peak | at most 1.6 V | | | | 1.55 at 1.32 V | |
 
 - pd_current is mostly the bench's own 1 Mohm across the IREF source, which the pull-up holds at
   the rail (vdd / 1 Mohm). The amplifier's own leakage was under 0.8 uA even at ff, 85 C and
@@ -107,10 +107,12 @@ raw file by `ricker_tx.power_down`.
 - pd_isolation is missed at every corner. The off stages still couple base to collector through
   their own capacitance, and nothing in pa_bias can change that. The failure note "Isolation with
   en low" records four attempts, and the row is listed in `signoff/pending`.
-- mode_peak applies -15.1 dBm, 0.2 dB over the input P1dB that the same CI run's compress bench
-  found at fast_cold and 1.32 V (-15.32 dBm), before en rises and keeps it through shut-down.
-  The collector peaks at 1.548 V 11.6 ns after en rises, while the bias is still coming up,
-  against the 1.541 V that compress gives at P1dB.
+- mode_peak applies -16.7 dBm, 0.2 dB over the input P1dB that the same CI run's compress bench
+  found at fast_cold and 1.32 V (-16.90 dBm), before en rises and keeps it through shut-down.
+  The CI run of 8d23038 itself still drove -15.1 dBm, the earlier design's level, 1.8 dB over
+  that P1dB, and gave 1.549 V 10.8 ns after en rises. At -16.7 dBm a `signoff sim
+  signoff/ricker_tx.toml mode_peak` run on the same circuits gives 1.540 V, 148.8 ns after en
+  rises, near the end of the on phase, against the 1.536 V that compress gives at P1dB.
 - With en high and IREF absent the boost would see a probe current under its trip point and pull
   the gate line down until the outputs reach about half their current, so the stages would idle
   near half current instead of off. The benches always gate IREF with en, as the chip's
