@@ -136,7 +136,9 @@ capacitors_slow, stability at capacitors_slow) with the extracted core of each d
 The loop through the shared ground added gain along with the instability, and the matches were tuned with it,
 so the split costs gain until they are retuned. In scratch runs of the same sparams bench with xwire_vss at
 2.6 pH, S21 at slow_hot fell by about 0.2 dB for each pH on xwire_drv_vss (13.21 dB at 0.1 pH, 13.07 dB at
-1 pH, 12.65 dB at 3 pH).
+1 pH, 12.65 dB at 3 pH). With the matches retuned for the split core, S21 is 16.27 dB at slow_hot and
+15.28 dB at passives_fast, and mu is 1.138 at capacitors_slow with no encirclement (the CI run of
+commit 8d23038, and `make crossings` on the same circuits).
 
 The pre-driver is not drawn, so its own ground (`xwire_pre_vss`, 1.6 pH) is estimated for two Nx=4 units whose
 emitters are stacked onto a TopMetal1 bar tied at its centre.
