@@ -2,9 +2,9 @@
 
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "capacitors_slow"]
 # Figures that the compress bench prints at P1dB beside its rows, with their labels
 COMPRESS_FIGURES = {
     "vc_drv_peak_v": "driver collector crest (V)",
@@ -16,9 +16,21 @@ COMPRESS_FIGURES = {
 }
 
 
+def corners(*paths):
+    """Corners of the locked limits, then any that the configuration adds, by name in file order."""
+    found = {}
+    for path in paths:
+        for corner in tomllib.loads(Path(path).read_text()).get("corner", []):
+            if corner["name"] in found:
+                raise ValueError(f"{path}: corner {corner['name']} is already named")
+            found[corner["name"]] = corner
+    if not found:
+        raise ValueError(f"{paths[0]} names no corner")
+    return found
+
+
 def limits(*paths):
     """Rows of the locked limits, then the configuration's own rows, by name."""
-    import tomllib
     rows = {}
     for index, path in enumerate(paths):
         found = tomllib.loads(Path(path).read_text()).get("spec")
@@ -42,7 +54,9 @@ def bound(row):
 
 
 def table(values_path, limits_path, config_path=None):
-    spec = limits(limits_path, *([config_path] if config_path else []))
+    paths = [limits_path] + ([config_path] if config_path else [])
+    spec = limits(*paths)
+    names = list(corners(*paths))
     cells = {}
     netlists = set()
     with open(values_path, newline="") as handle:
@@ -56,7 +70,7 @@ def table(values_path, limits_path, config_path=None):
     if not cells:
         raise ValueError(f"{values_path} holds no figure")
 
-    columns = CORNERS + ["typ, 8 samples"]
+    columns = names + ["typ, 8 samples"]
     lines = ["| Row | Limit | " + " | ".join(columns) + " |",
              "|---|---|" + "---|" * len(columns)]
     for name, row in spec.items():
@@ -93,11 +107,12 @@ def compress_figures(compress_folder):
     return figures
 
 
-def compress_table(compress_folder):
+def compress_table(compress_folder, names):
+    """One column a compress run, in the order of the corner names given."""
     figures = compress_figures(compress_folder)
     def order(name):
         corner = name.split("_vdd_")[0]
-        return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), name)
+        return (names.index(corner) if corner in names else len(names), name)
 
     columns = sorted((name for name in figures if "sample" not in name), key=order)
     lines = ["| Figure at P1dB | " + " | ".join(column.replace("_vdd_", " at ") for column in columns) + " |",
@@ -122,7 +137,7 @@ def main(argv=None):
           "the worst value is shown.")
     compress_folder = Path(values).parent / "compress"
     try:
-        print("\n" + compress_table(compress_folder))
+        print("\n" + compress_table(compress_folder, list(corners(lock, config))))
     except (OSError, ValueError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,12 @@ import pytest
 from ricker_tx import results_table
 
 LIMITS = """
+[[corner]]
+name = "typ"
+
+[[corner]]
+name = "fast_cold"
+
 [[spec]]
 name = "gain"
 figure = "function.gain_db"
@@ -67,9 +73,11 @@ def test_compress_figures_by_corner(tmp_path):
     figures = results_table.compress_figures(tmp_path / "compress")
     assert figures["typ"]["vc_drv_peak_v"] == 1.3
     assert figures["fast_cold_vdd_1.32"]["array_dc_ma"] == 44.5
-    text = results_table.compress_table(tmp_path / "compress")
+    text = results_table.compress_table(tmp_path / "compress", ["typ", "fast_cold"])
     assert text.splitlines()[0] == "| Figure at P1dB | typ | fast_cold at 1.32 |"
     assert "| driver collector crest (V) | 1.3 | 1.51 |" in text
+    text = results_table.compress_table(tmp_path / "compress", ["fast_cold", "typ"])
+    assert text.splitlines()[0] == "| Figure at P1dB | fast_cold at 1.32 | typ |"
 
 
 def test_compress_log_without_a_figure_fails(tmp_path):
@@ -112,3 +120,27 @@ def test_own_row_with_a_locked_name_fails(tmp_path):
     config.write_text(OWN.replace('"pd_current"', '"gain"'))
     with pytest.raises(ValueError, match="gain"):
         results_table.table(values, limits, config)
+
+
+# CORNERS
+
+def test_configuration_corner_follows_the_locked_ones(tmp_path):
+    values, limits = write(tmp_path, ["gain,capacitors_slow,30.7,dB,schematic", "gain,typ,23.0,dB,schematic"])
+    config = tmp_path / "config.toml"
+    config.write_text(OWN + '\n[[corner]]\nname = "capacitors_slow"\n')
+    assert list(results_table.corners(limits, config)) == ["typ", "fast_cold", "capacitors_slow"]
+    text, _ = results_table.table(values, limits, config)
+    assert text.splitlines()[0] == "| Row | Limit | typ | fast_cold | capacitors_slow | typ, 8 samples |"
+    assert "| gain | at least 13 dB | 23 |  | 30.7 |  |" in text
+
+
+def test_corner_named_twice_or_none_fails(tmp_path):
+    _, limits = write(tmp_path, [])
+    config = tmp_path / "config.toml"
+    config.write_text('[[corner]]\nname = "typ"\n')
+    with pytest.raises(ValueError, match="typ is already named"):
+        results_table.corners(limits, config)
+    bare = tmp_path / "bare.toml"
+    bare.write_text(OWN)
+    with pytest.raises(ValueError, match="names no corner"):
+        results_table.corners(bare)
