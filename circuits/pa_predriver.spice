@@ -11,8 +11,8 @@ xcref ib vss cap_cmim w=30u l=30u   ; 1.35 pF, 2 ohm at 61.5 GHz
 
 * BASE FEED
 * R_B also loads the pre-driver's input near 45 GHz, where fast transistors with slow
-* capacitors turn its resistance negative. 270 ohm holds mu at 1.20 there at
-* capacitors_slow, where 320 ohm gave 1.13 and 373 ohm 0.78, for 0.1 dB of S21.
+* capacitors turn its resistance negative. 270 ohm keeps mu over 1.1 there at
+* capacitors_slow, where 373 ohm gave 0.78, for 0.1 dB of S21.
 xrb ib b vss rppd w=2u l=1.81u   ; R_B = 270 ohm
 
 * WIRE LOADS
