@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
 .PHONY: venv test layout layout-png signoff check sparams stability function quiescent compress pd_current wake isolation \
-        model twotone datasheet loadpull crossings rfcmim clean
+        model twotone datasheet detector_curve loadpull crossings rfcmim clean
 
 venv: $(VENV)/.installed
 
@@ -24,14 +24,16 @@ $(VENV)/.installed: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q -rx tests
 
-# CORE LAYOUT
-# The GDS is built from the script, never committed. The kit's PCell library writes a fixed
-# file in /tmp while it loads, so two layout builds must not run at once (make -j).
+# LAYOUT
+# The GDS files are built from the scripts, never committed. The kit's PCell library writes a
+# fixed file in /tmp while it loads, so the builds run one after the other, never at once (make -j).
 layout:
 	$(PYTHON_EXE) layout/pa_core.py
+	$(PYTHON_EXE) layout/pa_detector.py
 
 layout-png: layout
 	$(PYTHON_EXE) layout/pa_core.py --png doc/pa_core_layout.png
+	$(PYTHON_EXE) layout/pa_detector.py --png doc/pa_detector_layout.png
 
 # SIGN-OFF
 # Each configuration runs whole, then the open items are printed.
@@ -61,6 +63,14 @@ twotone: venv layout
 # From the last whole run of signoff/ricker_tx.toml, which make signoff leaves in build/.
 datasheet: venv
 	$(PYTHON) -m ricker_tx.datasheet build/signoff/ricker_tx $(if $(COMMIT),--commit $(COMMIT))
+
+# DETECTOR CURVE
+# Outside CI. The detector's block bench at typ, then its nominal curve, which is committed.
+# SCHEMATIC=1 runs the schematic where the block has no layout yet, and the curve says so.
+detector_curve: venv
+	signoff sim signoff/pa_detector.toml range --corner typ --samples 0 $(if $(SCHEMATIC),--schematic) \
+	  --out build/signoff/pa_detector_curve
+	$(PYTHON) -m ricker_tx.detector curve build/signoff/pa_detector_curve ricker_tx/detector_curve.csv
 
 # LOAD PULL
 # Outside CI. The grid at each corner, the confirmation of the interpolated choice, then

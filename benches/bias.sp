@@ -16,7 +16,13 @@ ren enable en 1k
 * NO DRIVE
 rsrc rfin 0 50
 rload rfout 0 50
-xdut rfin rfout vcc iref en 0 ricker_tx
+xdut rfin rfout vcc iref en 0 det ref ricker_tx
+* DETECTOR OUTPUTS
+* Each into an ADC input
+cadc_det det 0 1p
+radc_det det 0 1meg
+cadc_ref ref 0 1p
+radc_ref ref 0 1meg
 
 * IDLE VALUES
 * An operating point that fails becomes a transient one without a word, so the values are

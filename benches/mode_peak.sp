@@ -25,7 +25,13 @@ rref iref 0 1meg
 bdrive src 0 v = {emf} * min(time / 100p, 1) * sin(2 * pi * 61.5e9 * time)
 rsrc src rfin 50
 rload rfout 0 50
-xdut rfin rfout vcc iref en 0 ricker_tx
+xdut rfin rfout vcc iref en 0 det ref ricker_tx
+* DETECTOR OUTPUTS
+* Each into an ADC input
+cadc_det det 0 1p
+radc_det det 0 1meg
+cadc_ref ref 0 1p
+radc_ref ref 0 1meg
 
 .control
 set num_threads=1

@@ -16,7 +16,13 @@ rref iref 0 1meg
 * NO DRIVE
 rsrc rfin 0 50
 rload rfout 0 50
-xdut rfin rfout vcc iref en 0 ricker_tx
+xdut rfin rfout vcc iref en 0 det ref ricker_tx
+* DETECTOR OUTPUTS
+* Each into an ADC input
+cadc_det det 0 1p
+radc_det det 0 1meg
+cadc_ref ref 0 1p
+radc_ref ref 0 1meg
 
 * An operating point that fails becomes a transient one without a word, so the current is
 * read at the end of a transient, and the post script fails the run if it still moves.

@@ -18,7 +18,13 @@ vport1 emf1 0 dc 0 ac 1
 rport1 emf1 p1 50
 vport2 emf2 0 dc 0 ac 0
 rport2 emf2 p2 50
-xdut p1 p2 vcc iref en 0 ricker_tx
+xdut p1 p2 vcc iref en 0 det ref ricker_tx
+* DETECTOR OUTPUTS
+* Each into an ADC input
+cadc_det det 0 1p
+radc_det det 0 1meg
+cadc_ref ref 0 1p
+radc_ref ref 0 1meg
 
 .control
 set num_threads=1

@@ -54,8 +54,9 @@ xrref3 ref3 ref4 vss rsil w=0.5u l=40u
 xrref4 ref4 vss vss rsil w=0.5u l=40u
 
 * DUMMIES
-* Row ends of the interleaved detector and replica
-xqdummy1 vss vss vss vss npn13G2 Nx=1
-xqdummy2 vss vss vss vss npn13G2 Nx=1
+* Row ends of the interleaved detector and replica. Each collector is on vcc, because with all
+* four pins on vss the inner base was singular in gmin stepping at slow_hot.
+xqdummy1 vcc vss vss vss npn13G2 Nx=1
+xqdummy2 vcc vss vss vss npn13G2 Nx=1
 
 .ends pa_detector

@@ -19,12 +19,13 @@ xtrapl c trap ind_q15 l=2p
 xtrapc trap vss cap_cmim w=9.66u l=9.66u             ; 141 fF
 
 * MATCH
-* Tuned, damper in place, for the load pull's 10.75 + j3.26 ohm on the array side of the
-* collector wiring with the 45 fF of drawn wiring across the array. The DC block is large,
+* Tuned, damper and detector tap in place, for the load pull's 10.75 + j3.26 ohm on the array
+* side of the collector wiring with the 45 fF of drawn wiring across the array. The tap's 19 fF
+* at the port is absorbed by a larger DC block and a smaller shunt arm. The DC block is large,
 * so the series arm carries little reactance and the network loses about 1.2 dB at typ.
-xlseries c mid ind_q15 l=49p                         ; series arm
-xcshunt mid vss cap_cmim w=8.21u l=8.21u             ; 102 fF shunt arm
-xcblock mid rf cap_cmim w=18.65u l=18.65u            ; 525 fF DC block, part of the match
+xlseries c mid ind_q15 l=50.6p                       ; series arm
+xcshunt mid vss cap_cmim w=7.23u l=7.23u             ; 80 fF shunt arm
+xcblock mid rf cap_cmim w=20.38u l=20.38u            ; 626 fF DC block, part of the match
 
 * PORT TERMINATION
 xrterm rf term vss rsil w=2u l=13u                   ; 50 ohm, holds |S22| at low frequency

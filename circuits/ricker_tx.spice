@@ -1,4 +1,4 @@
-.subckt ricker_tx rfin rfout vcc iref en vss
+.subckt ricker_tx rfin rfout vcc iref en vss det ref
 
 * BIAS
 xbias iref en ib_pre ib_drv ib_out vcc vss pa_bias
@@ -26,4 +26,9 @@ xwire_drv_vss core_drv_vss vss ind_q15 l=0.4p   ; driver's emitter stacks and ba
 * stacked from Metal2 to TopMetal1 onto a 3 um TopMetal1 bar, tied to the plane at the
 * bar's centre: 1.1 pH of stack and 2.2 pH of bar a unit, two units in parallel.
 xwire_pre_vss pre_vss vss ind_q15 l=1.6p
+* OUTPUT POWER DETECTOR
+* Placed beside the antenna pad. Its 30 um TopMetal2 feed from the port is carried here.
+xwire_det rfout det_rf ind_q15 l=12p
+xcwire_det det_rf vss cparasitic c=3f
+xdetector det_rf det ref en vcc vss pa_detector
 .ends ricker_tx

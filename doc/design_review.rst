@@ -471,14 +471,25 @@ runs that cover them are on the circuits that followed.
      - An untrimmed detector with a small tap into a bare base moves by about 1.7 to 2 dB at the
        capacitor crossings, and one detector and replica pair has about 3.6 mV of offset at 1 sigma.
      - serious
-     - Open. The output power detector is not built yet.
-     - open, with the detector
+     - The tap is a cmim-to-cmim divider (31 fF series arm, 38 fF shunt arm, ratio 0.40), so the
+       shunt is about four times the two bases' own capacitance and 0 dBm at the port puts about
+       5 V_T on the base. The detector and its replica are two separate npn13G2 each, drawn
+       interleaved between dummies. Every corner reads through one nominal curve made at typ
+       from the drawn block, with no trim.
+     - the project's rows det_error at the five CI corners and det_error_mismatch over the 8 typ
+       samples (compress bench), and det_range and det_rising on the drawn block alone at the
+       five corners and over 8 samples (``signoff/pa_detector.toml``)
    * - 42
      - The detector's loading judged as absorbed power always passes, while S22 at fast_cold is
        the binding limit, and its range above P1dB cannot be read from the compress staircase.
      - serious
-     - Open. The output power detector is not built yet.
-     - open, with the detector
+     - det_loading is the output P1dB with the tap minus without it, from one command bench that
+       runs the compress staircase on both netlists at slow_hot and fast_cold. pa_match_out was
+       retuned with the tap and its 30 um feed in place (DC block 626 fF, shunt arm 80 fF,
+       series arm 50.6 pH), so s22_band, op1db and vc_peak are judged with it. The range is
+       judged on the block alone, driven as from the port up to 14 dBm.
+     - the project's row det_loading at slow_hot and fast_cold; s22_band, op1db and vc_peak at
+       the five CI corners; det_range and det_rising on the drawn block
    * - 43
      - The first two stages ran at 0.5 mA an emitter, where one emitter's fT at slow_hot is 182
        GHz against 245 GHz at 1.5 mA, so gain was left unused at no power.

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ricker_tx import compress, fft, probes, rawfile
+from ricker_tx import compress, detector, fft, probes, rawfile
 from ricker_tx.compress import (FREQUENCY, LONG_HOLD, SHORT_HOLD, CompressionError,
                                 NoCompressionError, R0)
 
@@ -29,7 +29,13 @@ ren enable en 1k
 * 50 ohm source and load
 rsrc src rfin 50
 rload rfout 0 50
-xdut rfin rfout vcc iref en 0 ricker_tx
+xdut rfin rfout vcc iref en 0 det ref ricker_tx
+* DETECTOR OUTPUTS
+* Each into an ADC input
+cadc_det det 0 1p
+radc_det det 0 1meg
+cadc_ref ref 0 1p
+radc_ref ref 0 1meg
 """
 
 # The default reltol of 1e-3 lets the rectified bias current drift and moves the gain near
@@ -52,7 +58,9 @@ ARRAY_PROBE = ("core_out_c", "xwire_out_c")
 ARRAY_CURRENT = "i(v.xdut.vprobe_core_out_c)"
 ARRAY_BASE = "v(xdut.core_out_b)"
 SAVED = ["v(rfout)", "v(rfin)", "v(src)", "v(sup)", "i(vsup)",
-         COLLECTOR, "v(xdut.core_drv_c)", "v(xdut.core_drv_b)", ARRAY_CURRENT, ARRAY_BASE]
+         COLLECTOR, "v(xdut.core_drv_c)", "v(xdut.core_drv_b)", ARRAY_CURRENT, ARRAY_BASE, "v(det)", "v(ref)"]
+# The detector is read from 0 dBm at the port to the corner's P1dB.
+DETECTOR_FLOOR_DBM = 0.0
 ERROR_PATTERN = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix"
                            r"|cannot find|unknown subckt|could not find", re.IGNORECASE | re.MULTILINE)
 
@@ -134,7 +142,7 @@ def measure(plot, levels, guard=True, full=True):
     pout = []
     extra = {key: [] for key in ("vc_peak", "vc_drv_peak", "vc_drv_trough", "drv_b", "drv_c", "pdc",
                                  "pin_delivered", "array_power", "array_fundamental", "array_dc",
-                                 "array_base_dc")}
+                                 "array_base_dc", "detector")}
     if full:
         supply = plot["v(sup)"] * -plot["i(vsup)"]
         drive = plot["v(rfin)"] * (plot["v(src)"] - plot["v(rfin)"]) / R0
@@ -161,6 +169,7 @@ def measure(plot, levels, guard=True, full=True):
         extra["drv_c"].append(abs(fft.harmonic(time, plot["v(xdut.core_drv_c)"], **window)))
         extra["pdc"].append(fft.average(time, supply, **window))
         extra["pin_delivered"].append(fft.average(time, drive, **window))
+        extra["detector"].append(fft.average(time, plot["v(det)"] - plot["v(ref)"], **window))
     return Sweep(levels, pin, np.array(pout), {key: np.array(value) for key, value in extra.items()})
 
 
@@ -194,18 +203,33 @@ def next_estimate(sweep):
 
 def write_table(path, sweep):
     columns = ["pin_dbm", "pout_dbm", "gain_db", "vc_peak_v", "vc_drv_peak_v", "vc_drv_trough_v",
-               "array_mw", "array_dc_ma", "pdc_mw", "pin_delivered_mw"]
+               "array_mw", "array_dc_ma", "pdc_mw", "pin_delivered_mw", "detector_mv"]
     rows = [",".join(columns)]
     for k, level in enumerate(sweep.levels):
         rows.append(",".join(f"{value:.5g}" for value in (
             level.pin_dbm, sweep.pout_dbm[k], sweep.pout_dbm[k] - level.pin_dbm,
             sweep.extra["vc_peak"][k], sweep.extra["vc_drv_peak"][k], sweep.extra["vc_drv_trough"][k],
             sweep.extra["array_power"][k] * 1e3, sweep.extra["array_dc"][k] * 1e3,
-            sweep.extra["pdc"][k] * 1e3, sweep.extra["pin_delivered"][k] * 1e3)))
+            sweep.extra["pdc"][k] * 1e3, sweep.extra["pin_delivered"][k] * 1e3,
+            sweep.extra["detector"][k] * 1e3)))
     path.write_text("\n".join(rows) + "\n")
 
 
 # COMMAND
+
+def detector_error(pin_dbm, pout_dbm, readings, pin_p1db, curve, floor_dbm=None):
+    """Worst error in dB of the output power read through the nominal curve, over the levels
+    from floor_dbm at the port up to the input P1dB, the level where it falls and the count."""
+    floor_dbm = DETECTOR_FLOOR_DBM if floor_dbm is None else floor_dbm
+    pin_dbm, pout_dbm, readings = (np.asarray(values, dtype=float) for values in (pin_dbm, pout_dbm, readings))
+    judged = np.flatnonzero((pout_dbm >= floor_dbm) & (pin_dbm <= pin_p1db + 1e-9))
+    if judged.size == 0:
+        raise BenchError(f"no level lies between {floor_dbm:g} dBm at the port and the input P1dB "
+                         f"of {pin_p1db:.2f} dBm, so the detector is not judged")
+    errors = np.array([detector.read_power(curve, readings[k]) - pout_dbm[k] for k in judged])
+    worst = int(np.argmax(np.abs(errors)))
+    return float(errors[worst]), float(pout_dbm[judged[worst]]), int(judged.size)
+
 
 def _environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -236,8 +260,11 @@ def probed_circuits(folder, circuits):
     return [copy if path == tops[0] else path for path in circuits]
 
 
-def run(circuits, divisor):
+def run(circuits, divisor, work=None, tapped=True):
     folder, header, netlist = _environment()
+    if work:
+        folder = folder / work
+        folder.mkdir(parents=True, exist_ok=True)
     for path in circuits:
         if not path.is_file():
             raise BenchError(f"{path}: no such circuit file")
@@ -291,6 +318,12 @@ def run(circuits, divisor):
     if not reached:
         print("compress: the driver's own 1 dB point lies beyond the sweep, so drv_margin_db "
               "is a lower bound", file=sys.stderr)
+    if tapped:
+        curve = detector.read_curve(detector.CURVE)
+        det_error, det_level, det_count = detector_error(final.pin_dbm, final.pout_dbm,
+                                                         final.extra["detector"], pin, curve)
+        print(f"compress: the detector reads {det_error:+.2f} dB at {det_level:.2f} dBm, the worst of "
+              f"{det_count} levels from {DETECTOR_FLOOR_DBM:g} dBm to P1dB", file=sys.stderr)
     print(f"compress: input P1dB {pin:.2f} dBm, bracket {final.pin_dbm[bracket[0]]:.2f} to "
           f"{final.pin_dbm[bracket[1]]:.2f} dBm, {cpu:.1f} s of ngspice CPU in all", file=sys.stderr)
     return {
@@ -305,7 +338,7 @@ def run(circuits, divisor):
         "array_dc_ma": 1e3 * at_p1db(final.extra["array_dc"]),
         "bias_sag_mv": 1e3 * (final.extra["array_base_dc"][0] - at_p1db(final.extra["array_base_dc"])),
         "drv_margin_db": margin,
-    }
+    } | ({"det_error_db": abs(det_error)} if tapped else {})
 
 
 def command(module, description, run, errors, argv=None):
@@ -320,7 +353,8 @@ def command(module, description, run, errors, argv=None):
     name = module.removesuffix("_bench")
     try:
         figures = run(circuits, args.divisor)
-    except (BenchError, CompressionError, fft.WindowError, KeyError, OSError, *errors) as error:
+    except (BenchError, CompressionError, detector.DetectorError, fft.WindowError, KeyError, OSError,
+            *errors) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for figure, value in figures.items():

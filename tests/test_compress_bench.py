@@ -15,7 +15,11 @@ HARNESS_LINES = [
     "ren enable en 1k",
     "rsrc src rfin 50",
     "rload rfout 0 50",
-    "xdut rfin rfout vcc iref en 0 ricker_tx",
+    "xdut rfin rfout vcc iref en 0 det ref ricker_tx",
+    "cadc_det det 0 1p",
+    "radc_det det 0 1meg",
+    "cadc_ref ref 0 1p",
+    "radc_ref ref 0 1meg",
 ]
 
 
@@ -79,6 +83,8 @@ def synthetic_plot(steps, gain_db=15.0, saturation=0.6):
         "v(xdut.core_drv_b)": 0.85 + envelope * carrier / 2,
         compress_bench.ARRAY_CURRENT: -30e-3 + 4 * output / 50 * carrier,
         compress_bench.ARRAY_BASE: 0.85 - 0.01 * (output / saturation) ** 2 + envelope * carrier,
+        "v(det)": 0.05 + 0.1 * output + 0.01 * carrier,
+        "v(ref)": np.full(time.size, 0.05),
     }
     plot = rawfile.Plot("test", "Transient Analysis", False, list(columns), np.column_stack(list(columns.values())))
     return plot, levels
@@ -99,6 +105,7 @@ def test_measure_on_a_known_limiter():
     assert sweep.extra["array_dc"] == pytest.approx(30e-3, rel=1e-6)
     assert sweep.extra["array_base_dc"] == pytest.approx(0.85 - 0.01 * (output / 0.6) ** 2, abs=5e-5)
     assert sweep.extra["array_fundamental"] == pytest.approx(4 * output / 50, rel=1e-3)
+    assert sweep.extra["detector"] == pytest.approx(0.1 * output, rel=2e-3)
     # 2 V and 4/50 A a volt of output against 1/100 W: eight times the load power
     loss = 10 * np.log10(sweep.extra["array_power"] / (output ** 2 / 100))
     assert loss == pytest.approx(10 * np.log10(8), abs=0.01)
@@ -111,6 +118,31 @@ def test_unsettled_output_fails_the_measurement():
     plot.data[:, output] *= 1 + 0.3 * np.exp(-(time - levels[1].start) / compress.TAU) * (time > levels[1].start)
     with pytest.raises(compress.UnsettledError):
         compress_bench.measure(plot, levels)
+
+
+# DETECTOR ERROR
+
+def _reading_dbm(curve, reading):
+    return 20 * np.log10(reading / 0.1)
+
+
+def test_detector_error_takes_the_worst_level_between_0_dbm_and_p1db(monkeypatch):
+    monkeypatch.setattr(compress_bench.detector, "read_power", _reading_dbm)
+    pin = [-35.0, -25.0, -20.0, -18.0, -17.5]
+    pout = [-12.0, -2.0, 2.0, 4.0, 4.2]
+    # read as -2.0 (not judged), +0.3 dB at 2 dBm, -0.6 dB at 4 dBm, +2 dB beyond P1dB (not judged)
+    readings = [0.1 * 10 ** (value / 20) for value in (-2.0, 2.3, 3.4, 6.2)]
+    readings.insert(0, 1.0)
+    error, level, count = compress_bench.detector_error(pin, pout, readings, -18.0, None)
+    assert (error, level, count) == (pytest.approx(-0.6), 4.0, 2)
+    error, level, count = compress_bench.detector_error(pin[::-1], pout[::-1], readings[::-1], -18.0, None)
+    assert (error, level, count) == (pytest.approx(-0.6), 4.0, 2)
+
+
+def test_detector_error_with_no_level_in_range_fails(monkeypatch):
+    monkeypatch.setattr(compress_bench.detector, "read_power", _reading_dbm)
+    with pytest.raises(BenchError):
+        compress_bench.detector_error([-30.0, -20.0], [-5.0, -1.0], [0.05, 0.08], -20.0, None)
 
 
 # RUNNING NGSPICE
@@ -182,7 +214,8 @@ def fake_simulator(saturation_of, runs):
                    "v(xdut.core_drv_c)": 1.2 + 0.5 * output * carrier,
                    "v(xdut.core_drv_b)": 0.85 + envelope * carrier / 2,
                    compress_bench.ARRAY_CURRENT: -30e-3 + 4 * output / 50 * carrier,
-                   compress_bench.ARRAY_BASE: 0.85 - 0.01 * (output / saturation) ** 2 + envelope * carrier}
+                   compress_bench.ARRAY_BASE: 0.85 - 0.01 * (output / saturation) ** 2 + envelope * carrier,
+                   "v(det)": 0.05 + 0.1 * output, "v(ref)": np.full(time.size, 0.05)}
         data = np.column_stack(list(columns.values()))
         return rawfile.Plot("fake", "Transient Analysis", False, list(columns), data), 0.0
 
@@ -197,6 +230,10 @@ def limiter_p1db(saturation):
 
 @pytest.fixture
 def bench_environment(monkeypatch, tmp_path):
+    # The fake detector reads a tenth of the output's peak, so 20 log10(reading) + 30 dBm is exact.
+    monkeypatch.setattr(compress_bench.detector, "read_curve", lambda path: None)
+    monkeypatch.setattr(compress_bench.detector, "read_power", lambda curve, reading: 20 * np.log10(reading) + 30)
+    monkeypatch.setattr(compress_bench, "DETECTOR_FLOOR_DBM", -10.0)
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     top = tmp_path / "top.spice"
@@ -224,6 +261,7 @@ def test_flow_finds_the_limiter_p1db(monkeypatch, capsys, bench_environment):
     # the base's DC level falls by 10 mV times the square of the output over the saturation
     output = 10 ** ((figures["op1db_dbm"] - 10) / 20)
     assert figures["bias_sag_mv"] == pytest.approx(10 * (output / 0.5) ** 2, rel=0.02)
+    assert figures["det_error_db"] < 0.02
 
 
 def test_flow_recentres_when_the_search_is_off(monkeypatch, capsys, bench_environment):

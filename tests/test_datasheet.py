@@ -30,6 +30,8 @@ def write_sparams(folder, s21_db):
 
 
 WAKE_CSV = "# supply current\ntime_ns,supply_ma\n0,0.001\n100,40.2\n200,40.3\n"
+COMPRESS_CSV = ("pin_dbm,pout_dbm,gain_db,detector_mv\n-55,-32,23,0.01\n-25,-2,23,38\n"
+                "-21,2,23,76\n-17,5.5,22.5,140\n")
 
 
 @pytest.fixture
@@ -52,6 +54,10 @@ def run(tmp_path):
         wake = spec / "wake" / corner
         wake.mkdir(parents=True)
         (wake / "wake_current.csv").write_text(WAKE_CSV)
+        compress = spec / "compress" / corner
+        compress.mkdir(parents=True)
+        (compress / "final1.csv").write_text(COMPRESS_CSV.replace("140", "120"))
+        (compress / "final2.csv").write_text(COMPRESS_CSV)
     shutil.copy(CASES / "constellation.csv", spec / "model" / "typ" / "constellation.csv")
     return folder
 
@@ -85,10 +91,10 @@ def test_datasheet_from_a_fake_run(run, out, capsys):
     assert lines[0] == datasheet.GENERATED
 
     # one value at every corner, worst of the samples, model source
-    assert "| s21_center | at least 13 | 22.8 | 16 | 21.3 | 28.6 | 29.1 |  | dB | extracted core, schematic elsewhere |" in lines
-    assert "| vc_peak | at most 1.6 | 1.48 | 1.45 | 1.46 | 1.52 | 1.53 |  | V | extracted core, schematic elsewhere |" in lines
-    assert "| op1db_mismatch | at least 2 |  |  |  |  |  | 7.1 | dBm | extracted core, schematic elsewhere |" in lines
-    assert "| pdc_quiescent | at most 50 | 48.1 |  |  |  |  |  | mW | extracted core, schematic elsewhere |" in lines
+    assert "| s21_center | at least 13 | 22.8 | 16 | 21.3 | 28.6 | 29.1 |  | dB | extracted core and detector, schematic elsewhere |" in lines
+    assert "| vc_peak | at most 1.6 | 1.48 | 1.45 | 1.46 | 1.52 | 1.53 |  | V | extracted core and detector, schematic elsewhere |" in lines
+    assert "| op1db_mismatch | at least 2 |  |  |  |  |  | 7.1 | dBm | extracted core and detector, schematic elsewhere |" in lines
+    assert "| pdc_quiescent | at most 50 | 48.1 |  |  |  |  |  | mW | extracted core and detector, schematic elsewhere |" in lines
     assert "| evm | at most -22 | -31.4 | -29.8 | -30.6 | -33.2 | -32.7 |  | dB | model |" in lines
     assert any(line.startswith("| model_p1db | at most 1 | not measured |") for line in lines)
     assert "typ, 8 samples" in text
@@ -212,6 +218,18 @@ def test_pending_line_without_reason_fails(run, out, tmp_path, capsys):
 def test_missing_wake_current_fails(run, out, capsys):
     (run / "spec" / "wake" / "fast_cold" / "wake_current.csv").unlink()
     assert_fails_and_writes_nothing(run, out, capsys, "fast_cold/wake_current.csv")
+
+
+def test_missing_compress_table_fails(run, out, capsys):
+    for path in (run / "spec" / "compress" / "slow_hot").glob("final*.csv"):
+        path.unlink()
+    assert_fails_and_writes_nothing(run, out, capsys, "slow_hot: no final*.csv")
+
+
+def test_compress_table_without_detector_column_fails(run, out, capsys):
+    path = run / "spec" / "compress" / "typ" / "final2.csv"
+    path.write_text(path.read_text().replace("detector_mv", "det"))
+    assert_fails_and_writes_nothing(run, out, capsys, "no column detector_mv")
 
 
 def test_garbled_wake_current_fails(run, out, capsys):
