@@ -8,6 +8,7 @@ ricker-tx carrier at -35 dBm, extracted core
 .include circuits/pa_match_12.spice
 .include circuits/pa_match_23.spice
 .include circuits/pa_match_out.spice
+.include circuits/pa_detector.spice
 .include circuits/ricker_tx.spice
 
 * SUPPLY AND BIAS

@@ -1,8 +1,11 @@
 """Draws pa_core with klayout.db and the kit's PCells into build/gds/pa_core.gds."""
 
 import math
-import os
 import sys
+
+import klayout.db as db
+
+from sg13_drawing import CUT_RULES, TM1_SPACE, Box, Frame, capacitor, ly, nm, npn, resistor, save_png, write
 
 # DEVICE SIZES
 # As in circuits/pa_driver.spice and circuits/pa_output.spice, in um; resistors and capacitors (w, l).
@@ -42,149 +45,8 @@ OUT_TAP_W = 4.0      # TopMetal2 collector tap of the array, in the channel
 BLOCK_GAP = 2.0      # between blocks
 OUT_FILE = "build/gds/pa_core.gds"
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [PDK, PDK + "/pycell4klayout-api/source/python"]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
-
-ly = db.Layout()
-ly.dbu = 0.001
 top = ly.create_cell("pa_core")
-
-LAYER = {"M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0), "V3": (49, 0), "M4": (50, 0),
-         "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
-CUT = {("M1", "M2"): "V1", ("M2", "M3"): "V2", ("M3", "M4"): "V3", ("M4", "M5"): "V4", ("M5", "TM1"): "TV1", ("TM1", "TM2"): "TV2"}
-# cut: size, space, enclosure below and above (endcap), least enclosure below and above (nm)
-CUT_RULES = {"V1": (190, 290, 50, 50, 10, 5), "V2": (190, 290, 50, 50, 5, 5), "V3": (190, 290, 50, 50, 5, 5),
-             "V4": (190, 290, 50, 50, 5, 5), "TV1": (420, 420, 100, 420, 100, 420), "TV2": (900, 1060, 500, 500, 500, 500)}
-TM1_SPACE = 1640
-
-
-def nm(um):
-    """um to nm on the 5 nm grid."""
-    return int(round(um * 200)) * 5
-
-
-def Box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def grow(b, dx, dy=None):
-    return db.Box(b.left - dx, b.bottom - (dx if dy is None else dy), b.right + dx, b.top + (dx if dy is None else dy))
-
-
-def cut_boxes(cut, lo, hi):
-    """An array of cuts in the overlap of two metal boxes, with each metal's enclosure."""
-    size, space, enc_lo, enc_hi, min_lo, min_hi = CUT_RULES[cut]
-    spans = []
-    for a1, a2, b1, b2 in ((lo.left, lo.right, hi.left, hi.right), (lo.bottom, lo.top, hi.bottom, hi.top)):
-        for margin_lo, margin_hi in ((enc_lo, enc_hi), (min_lo, min_hi)):
-            start, end = max(a1 + margin_lo, b1 + margin_hi), min(a2 - margin_lo, b2 - margin_hi)
-            if end - start >= size:
-                break
-        else:
-            raise SystemExit(f"no room for {cut} in {lo} and {hi}")
-        count = (end - start + space) // (size + space)
-        first = start + ((end - start) - (count * size + (count - 1) * space)) // 2 // 5 * 5
-        spans.append([(first + k * (size + space), first + k * (size + space) + size) for k in range(count)])
-    return [db.Box(x1, y1, x2, y2) for x1, x2 in spans[0] for y1, y2 in spans[1]]
-
-
-_cells = {}
-
-
-def pcell(name, params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in _cells:
-        cell = ly.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise SystemExit(f"the kit has no PCell {name}")
-        _cells[key] = cell
-    return _cells[key]
-
-
-def shapes_of(cell, layer, dt=0):
-    region = db.Region(cell.begin_shapes_rec(ly.layer(layer, dt)))
-    return [polygon.bbox() for polygon in region.merged().each()]
-
-
-def size_str(um):
-    return f"{um:g}u"
-
-
-def resistor(model, w, l):
-    """A PCell resistor, checked: its body is w by l and each end has contacts."""
-    cell = pcell(model, {"w": size_str(w), "l": size_str(l)})
-    body = shapes_of(cell, 128)
-    if len(body) != 1 or (body[0].width(), body[0].height()) != (nm(w), nm(l)):
-        raise SystemExit(f"{model} w={w} l={l}: the PCell drew a body of {body}, not {w} by {l} um")
-    ends = shapes_of(cell, 8)
-    contacts = shapes_of(cell, 6)
-    if len(ends) != 2 or not all(any(end.contains(c.center()) for c in contacts) for end in ends):
-        raise SystemExit(f"{model} w={w} l={l}: the PCell drew no contacts at an end (a size it cannot draw)")
-    low, high = sorted(ends, key=lambda b: b.center().y)
-    return cell, low, high
-
-
-def capacitor(w, l):
-    cell = pcell("cmim", {"w": size_str(w), "l": size_str(l)})
-    mim = shapes_of(cell, 36)
-    if len(mim) != 1 or (mim[0].width(), mim[0].height()) != (nm(w), nm(l)) or not shapes_of(cell, 129):
-        raise SystemExit(f"cmim w={w} l={l}: the PCell drew {mim}, not one {w} by {l} um plate with vias")
-    return cell, shapes_of(cell, 126)[0]
-
-
-def npn(nx):
-    """The kit's npn13G2 and its collector strip, base strip and emitter (Metal2), in its own coordinates."""
-    cell = pcell("npn13G2", {"Nx": nx})
-    if len(shapes_of(cell, 33)) != nx:
-        raise SystemExit(f"npn13G2 Nx={nx}: the PCell drew {len(shapes_of(cell, 33))} emitter windows")
-    m1 = shapes_of(cell, 8)
-    collector, base = max(m1, key=lambda b: b.center().y), min(m1, key=lambda b: b.center().y)
-    return cell, collector, base, shapes_of(cell, 10)[0]
-
-
-class Frame:
-    """Local coordinates: x as drawn, y mirrored when flip (the upper rows)."""
-
-    def __init__(self, x, y, flip=False):
-        self.t = db.Trans(0, flip, x, y)
-
-    def box(self, layer, b):
-        top.shapes(ly.layer(*LAYER[layer])).insert(self.t * b)
-        return b
-
-    def place(self, cell, x, y):
-        top.insert(db.CellInstArray(cell.cell_index(), self.t * db.Trans(x, y)))
-
-    def cuts(self, lo_layer, hi_layer, lo, hi=None):
-        cut = CUT[lo_layer, hi_layer]
-        for b in cut_boxes(cut, lo, hi or lo):
-            top.shapes(ly.layer(*LAYER[cut])).insert(self.t * b)
-
-    def stack(self, b, lo, hi, cut_box=None):
-        """The same box on every metal from lo to hi, with cuts between each pair."""
-        names = METALS[METALS.index(lo):METALS.index(hi) + 1]
-        for name in names:
-            self.box(name, b)
-        for a, c in zip(names, names[1:]):
-            self.cuts(a, c, cut_box or b)
-
-    def label(self, text, layer, x, y):
-        point = self.t * db.Point(x, y)
-        top.shapes(ly.layer(LAYER[layer][0], 25)).insert(db.Text(text, point.x, point.y))
-
-
-G = Frame(0, 0)
-
-
-def ptap(frame, x, y, hi="M5"):
-    """A 1 um p+ substrate tie at (x, y) (its centre), stacked to hi."""
-    cell = pcell("ptap1", {"w": "1u", "l": "1u"})
-    frame.place(cell, x - 500, y - 500)
-    frame.stack(Box(x - 420, y - 420, x + 420, y + 420), "M1", hi)
-
+G = Frame(top)
 
 # THE DEVICES
 q_out, C, B, E = npn(OUT_NX)          # all output units alike
@@ -197,9 +59,9 @@ r_orefb, orefb_low, orefb_high = resistor("rppd", *OUT_REF_RB)
 r_orb, orb_low, orb_high = resistor("rppd", *OUT_RB)
 r_drefb, drefb_low, drefb_high = resistor("rppd", *DRV_REF_RB)
 r_drb, drb_low, drb_high = resistor("rppd", *DRV_RB)
-c_byp, byp_tm1 = capacitor(*OUT_BYPASS)
-c_oref, oref_tm1 = capacitor(*OUT_REF_C)
-c_dref, dref_tm1 = capacitor(*DRV_REF_C)
+c_byp, _, byp_tm1 = capacitor(*OUT_BYPASS)
+c_oref, _, oref_tm1 = capacitor(*OUT_REF_C)
+c_dref, _, dref_tm1 = capacitor(*DRV_REF_C)
 if DRV_UNITS % 2 or OUT_COLS % 2:
     raise SystemExit("DRV_UNITS and OUT_COLS must be even: two mirrored rows, halves ABBA over BAAB")
 
@@ -265,7 +127,7 @@ drv_right = drv_x[-1] + q_drv.bbox().right
 
 for row, y in ((0, Y0), (1, Y1)):
     for x in drv_x:
-        f = Frame(x, y, flip=bool(row))
+        f = Frame(top, x, y, flip=bool(row))
         f.place(q_drv, 0, 0)
         # emitter straight to ground: Metal2 to TopMetal1, onto the ground bar
         plate = Box(Ed.left, gb_d.bottom, Ed.right, Ed.center().y // 5 * 5)
@@ -281,7 +143,7 @@ for row, y in ((0, Y0), (1, Y1)):
 drb_x = drv_right + nm(0.5) + nm(GND_W) + nm(1.0) - drb_low.left     # R_B after the right ground bar
 bar = Box(x_bar, Y0 + Bd.bottom - nm(BUS_W) + Bd.height(), x_bar + nm(FEED_W), Y1 - Bd.bottom + nm(BUS_W) - Bd.height())
 for row, y in ((0, Y0), (1, Y1)):
-    f = Frame(0, y, flip=bool(row))
+    f = Frame(top, 0, y, flip=bool(row))
     x2 = drb_x + drb_low.right if row == 0 else drv_right - nm(2.0)
     f.box("M1", bus_box(Bd, x_bar, x2))
     f.box("M2", bus_box(Bd, x_bar, x2, True))
@@ -296,7 +158,7 @@ G.label("drv_b", "M3", -nm(BLOCK_GAP) + 100, YC)
 # to the array's vss through the substrate, which the extraction takes as one node.
 gnd_right_d = Box(drv_right + nm(0.5), 0, drv_right + nm(0.5) + nm(GND_W), 0)
 for row, y in ((0, Y0), (1, Y1)):
-    f = Frame(0, y, flip=bool(row))
+    f = Frame(top, 0, y, flip=bool(row))
     bar_box = Box(x_bar, gb_d.bottom, gnd_right_d.right, gb_d.top)
     f.box("M5", bar_box)
     tm1 = f.box("TM1", Box(x_bar, gb_d.bottom, drv_right, gb_d.top))
@@ -305,7 +167,7 @@ G.box("M5", Box(gnd_right_d.left, Y0 + gb_d.bottom, gnd_right_d.right, Y1 - gb_d
 drv_ties = [drv_x[k] + q_drv.bbox().right + nm(DRV_COL_GAP) // 2 for k in range(0, drv_cols - 1, 2)]
 for row, y in ((0, Y0), (1, Y1)):
     for x in drv_ties:                               # one tie between each pair of units
-        Frame(0, y, flip=bool(row)).label("drv_vss", "TM1", x, gb_d.center().y)
+        Frame(top, 0, y, flip=bool(row)).label("drv_vss", "TM1", x, gb_d.center().y)
 
 # collector trunk and drv_c, from the trunk's centre up over the upper row
 trunk_d = collector_trunk(drv_x[0] + Cd.left, drv_x[-1] + Cd.right, [(x + Cd.left, x + Cd.right) for x in drv_x])
@@ -315,7 +177,7 @@ G.box("TM2", Box(x_mid_d - nm(TAP_W) // 2, trunk_d.top - 10, x_mid_d + nm(TAP_W)
 G.label("drv_c", "TM2", x_mid_d, y_top_d - 500)
 
 # driver reference, after the lower row: R_B (b to ib), the reference transistor (ib, bref, vss), its base resistor
-f = Frame(0, Y0)
+f = Frame(top, 0, Y0)
 drb_y = Bd.top - drb_low.top                         # R_B's lower end on the base bus
 f.place(r_drb, drb_x, drb_y)
 drb_top = drb_high.moved(db.Vector(drb_x, drb_y))
@@ -392,7 +254,7 @@ ROWS.append("".join("B" if h == "A" else "A" for h in ROWS[0]))
 def output_unit(x, y, flip, name):
     """One array unit (local: the lower row): its ballast under its emitter, and its bypass over the
     transistor's lower half and the ballast, fed from the emitter by a short TopMetal1 feed."""
-    f = Frame(x, y, flip)
+    f = Frame(top, x, y, flip)
     f.place(q_out, 0, 0)
     f.place(r_bal, rs_x, rs_y)
     f.place(c_byp, cp_x, cp_y)
@@ -435,7 +297,7 @@ gnd_left = Box(x_arr_left - nm(GND_W) - nm(0.6), 0, x_arr_left + nm(0.6), 0)
 gnd_right = Box(x_arr_right - nm(0.6), 0, x_arr_right + nm(GND_W) + nm(0.6), 0)
 orb_x = gnd_right.right + nm(1.0) - orb_low.left
 for row, y in ((0, Y0), (1, Y1)):
-    f = Frame(0, y, flip=bool(row))
+    f = Frame(top, 0, y, flip=bool(row))
     x1, x2 = out_x[0] + q_out.bbox().left, orb_x + orb_low.right if row == 0 else out_x[-1] + q_out.bbox().right
     f.box("M1", bus_box(B, x1, x2))
     f.box("M2", bus_box(B, x1, x2, True))
@@ -444,7 +306,7 @@ for row, y in ((0, Y0), (1, Y1)):
     # ground bar on the outer side, with substrate ties between the columns
     f.box("M5", Box(gnd_left.left, gb_o.bottom, gnd_right.right, gb_o.top))
     for k in range(OUT_COLS):
-        ptap(f, out_x[k] + xe, gb_o.bottom + nm(GND_W) // 2)
+        f.ptap(out_x[k] + xe, gb_o.bottom + nm(GND_W) // 2)
     # TopMetal1 over each half row's bar, clear of the bypasses' top plates, tied between its two units
     for k in range(0, OUT_COLS, 2):
         bar_tm1 = f.box("TM1", Box(out_x[k] + col_left, gb_o.bottom, out_x[k + 1] + col_left + col_w, cap_tm1.bottom - TM1_SPACE))
@@ -469,7 +331,7 @@ G.label("out_c", "TM2", x_mid, y_top - 500)
 
 # output reference after the lower row: R_B (b to ib), the reference transistor (ib, refb, refe) with its
 # ballast under it, and its base resistor; its capacitor above it
-f = Frame(0, Y0)
+f = Frame(top, 0, Y0)
 orb_y = B.top - orb_low.top
 f.place(r_orb, orb_x, orb_y)
 orb_top = orb_high.moved(db.Vector(orb_x, orb_y))
@@ -522,10 +384,7 @@ if cap_o.left + oref_tm1.left - trunk_o.right < TM1_SPACE:
 G.box("M5", Box(gnd_right.left, Y1 - gb_o.top, cap_o.right, Y1 - gb_o.bottom))
 G.box("M5", Box(cap_o.right - nm(GND_W), min(Y1 - gb_o.top, cap_o.top - nm(1.0)), cap_o.right, max(Y1 - gb_o.bottom, cap_o.bottom + nm(1.0))))
 
-os.makedirs(os.path.dirname(OUT_FILE), exist_ok=True)
-ly.write(OUT_FILE)
-box = top.dbbox()
-print(f"wrote {OUT_FILE}: pa_core {box.width():.1f} x {box.height():.1f} um")
+box = write(top, OUT_FILE)
 if max(box.width(), box.height()) > 200:
     print("warning: the core is over the 200 um by 200 um that the floorplan allows", file=sys.stderr)
 
@@ -581,14 +440,4 @@ print(f"vss     array's return, {array_ties} ties: {array_tie / array_ties:.2f} 
 print(f"drv_vss driver's return, {2 * len(drv_ties)} ties: {drv_tie / (2 * len(drv_ties)):.2f} pH ({drv_tie:.2f} a tie)")
 
 if "--png" in sys.argv:
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(OUT_FILE, True)
-    view.load_layer_props(os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    png = sys.argv[sys.argv.index("--png") + 1]
-    view.save_image(png, 1200, int(1200 * box.height() / box.width()) + 40)
-    print(f"wrote {png}")
+    save_png(OUT_FILE, sys.argv[sys.argv.index("--png") + 1], 1200, int(1200 * box.height() / box.width()) + 40)

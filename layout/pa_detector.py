@@ -1,7 +1,11 @@
 """Draws pa_detector with klayout.db and the kit's PCells into build/gds/pa_detector.gds."""
 
-import os
 import sys
+
+import klayout.db as db
+
+from sg13_drawing import (M5_SPACE, TM1_SPACE, Box, Frame, capacitor, ly, nm, npn, pcell, resistor, save_png, shapes_of,
+                         size_str, write)
 
 # DEVICE SIZES
 # As in circuits/pa_detector.spice, in um; resistors and capacitors (w, l).
@@ -24,105 +28,9 @@ SPINE_W = 0.8        # the Metal5 ground spines
 RF_W = 3.0           # TopMetal2 from the left edge to the tap
 OUT_FILE = "build/gds/pa_detector.gds"
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [PDK, PDK + "/pycell4klayout-api/source/python"]
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
-
-ly = db.Layout()
-ly.dbu = 0.001
 top = ly.create_cell("pa_detector")
-
-LAYER = {"GP": (5, 0), "CO": (6, 0), "NW": (31, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0),
-         "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0),
-         "TV2": (133, 0), "TM2": (134, 0)}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
-CUT = {("M1", "M2"): "V1", ("M2", "M3"): "V2", ("M3", "M4"): "V3", ("M4", "M5"): "V4", ("M5", "TM1"): "TV1", ("TM1", "TM2"): "TV2"}
-# cut: size, space, enclosure below and above (endcap), least enclosure below and above (nm)
-CUT_RULES = {"V1": (190, 290, 50, 50, 10, 5), "V2": (190, 290, 50, 50, 5, 5), "V3": (190, 290, 50, 50, 5, 5),
-             "V4": (190, 290, 50, 50, 5, 5), "TV1": (420, 420, 100, 420, 100, 420), "TV2": (900, 1060, 500, 500, 500, 500)}
-TM1_SPACE = 1640
-M5_SPACE = 300       # wide Metal5 needs 0.24 um
-
-
-def nm(um):
-    """um to nm on the 5 nm grid."""
-    return int(round(um * 200)) * 5
-
-
-def Box(x1, y1, x2, y2):
-    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def cut_boxes(cut, lo, hi):
-    """An array of cuts in the overlap of two metal boxes, with each metal's enclosure."""
-    size, space, enc_lo, enc_hi, min_lo, min_hi = CUT_RULES[cut]
-    spans = []
-    for a1, a2, b1, b2 in ((lo.left, lo.right, hi.left, hi.right), (lo.bottom, lo.top, hi.bottom, hi.top)):
-        for margin_lo, margin_hi in ((enc_lo, enc_hi), (min_lo, min_hi)):
-            start, end = max(a1 + margin_lo, b1 + margin_hi), min(a2 - margin_lo, b2 - margin_hi)
-            if end - start >= size:
-                break
-        else:
-            raise SystemExit(f"no room for {cut} in {lo} and {hi}")
-        count = (end - start + space) // (size + space)
-        first = start + ((end - start) - (count * size + (count - 1) * space)) // 2 // 5 * 5
-        spans.append([(first + k * (size + space), first + k * (size + space) + size) for k in range(count)])
-    return [db.Box(x1, y1, x2, y2) for x1, x2 in spans[0] for y1, y2 in spans[1]]
-
-
-_cells = {}
-
-
-def pcell(name, params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in _cells:
-        cell = ly.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise SystemExit(f"the kit has no PCell {name}")
-        _cells[key] = cell
-    return _cells[key]
-
-
-def shapes_of(cell, layer, dt=0):
-    region = db.Region(cell.begin_shapes_rec(ly.layer(layer, dt)))
-    return [polygon.bbox() for polygon in region.merged().each()]
-
-
-def size_str(um):
-    return f"{um:g}u"
-
-
-def resistor(model, w, l):
-    """A PCell resistor, checked: its body is w by l and each end has contacts."""
-    cell = pcell(model, {"w": size_str(w), "l": size_str(l)})
-    body = shapes_of(cell, 128)
-    if len(body) != 1 or (body[0].width(), body[0].height()) != (nm(w), nm(l)):
-        raise SystemExit(f"{model} w={w} l={l}: the PCell drew a body of {body}, not {w} by {l} um")
-    ends = shapes_of(cell, 8)
-    contacts = shapes_of(cell, 6)
-    if len(ends) != 2 or not all(any(end.contains(c.center()) for c in contacts) for end in ends):
-        raise SystemExit(f"{model} w={w} l={l}: the PCell drew no contacts at an end (a size it cannot draw)")
-    low, high = sorted(ends, key=lambda b: b.center().y)
-    return cell, low, high
-
-
-def capacitor(w, l):
-    cell = pcell("cmim", {"w": size_str(w), "l": size_str(l)})
-    mim = shapes_of(cell, 36)
-    if len(mim) != 1 or (mim[0].width(), mim[0].height()) != (nm(w), nm(l)) or not shapes_of(cell, 129):
-        raise SystemExit(f"cmim w={w} l={l}: the PCell drew {mim}, not one {w} by {l} um plate with vias")
-    return cell, shapes_of(cell, 67)[0], shapes_of(cell, 126)[0]
-
-
-def npn(nx):
-    """The kit's npn13G2 and its collector strip, base strip and emitter (Metal2), in its own coordinates."""
-    cell = pcell("npn13G2", {"Nx": nx})
-    if len(shapes_of(cell, 33)) != nx:
-        raise SystemExit(f"npn13G2 Nx={nx}: the PCell drew {len(shapes_of(cell, 33))} emitter windows")
-    m1 = shapes_of(cell, 8)
-    collector, base = max(m1, key=lambda b: b.center().y), min(m1, key=lambda b: b.center().y)
-    return cell, collector, base, shapes_of(cell, 10)[0]
+G = Frame(top)
+box, place, cuts, stack, label, ptap = G.box, G.place, G.cuts, G.stack, G.label, G.ptap
 
 
 def mos(model, w, l):
@@ -134,52 +42,6 @@ def mos(model, w, l):
     if len(gate) != 1 or gate[0].width() != nm(l) or len(active) != 1 or active[0].height() != nm(w) or len(strips) != 2:
         raise SystemExit(f"{model} w={w} l={l}: the PCell drew gates {gate} over {active}")
     return cell, gate[0], strips[0], strips[1]
-
-
-def box(layer, b):
-    top.shapes(ly.layer(*LAYER[layer])).insert(b)
-    return b
-
-
-def place(cell, x, y):
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
-    return cell.bbox().moved(db.Vector(x, y))
-
-
-_drawn_cuts = {}
-
-
-def cuts(lo_layer, hi_layer, lo, hi=None):
-    """Cuts between two metals. Where two joins of one net overlap, a cut that would come nearer than the
-    cut spacing to one already drawn is left out, since the two arrays seldom line up."""
-    cut = CUT[lo_layer, hi_layer]
-    drawn = _drawn_cuts.setdefault(cut, db.Region())
-    space = CUT_RULES[cut][1]
-    for b in cut_boxes(cut, lo, hi or lo):
-        if drawn.interacting(db.Region(b.enlarged(space - 5, space - 5))).is_empty():
-            top.shapes(ly.layer(*LAYER[cut])).insert(b)
-            drawn.insert(b)
-
-
-def stack(b, lo, hi, cut_box=None):
-    """The same box on every metal from lo to hi, with cuts between each pair."""
-    names = METALS[METALS.index(lo):METALS.index(hi) + 1]
-    for name in names:
-        box(name, b)
-    for a, c in zip(names, names[1:]):
-        cuts(a, c, cut_box or b)
-
-
-def label(text, layer, x, y):
-    top.shapes(ly.layer(LAYER[layer][0], 25)).insert(db.Text(text, x, y))
-
-
-def ptap(x, y, hi="M5"):
-    """A 1 um p+ substrate tie at (x, y) (its centre), stacked to hi."""
-    cell = pcell("ptap1", {"w": "1u", "l": "1u"})
-    place(cell, x - 500, y - 500)
-    if hi != "M1":
-        stack(Box(x - 420, y - 420, x + 420, y + 420), "M1", hi)
 
 
 def moved(b, x, y):
@@ -498,20 +360,7 @@ box("M1", Box(tie_x[0] - nm(0.42), y_tie - nm(0.42), tie_x[-1] + nm(0.42), y_tie
 stack(Box(spine_x - nm(SPINE_W) // 2, y_tie - nm(0.42), spine_x + nm(SPINE_W) // 2, y_tie + nm(0.42)), "M1", "M5")
 box("M5", Box(spine_x - nm(SPINE_W) // 2, y_tie - nm(0.42), spine_x + nm(SPINE_W) // 2, cshunt.bottom + 100))
 
-os.makedirs(os.path.dirname(OUT_FILE), exist_ok=True)
-ly.write(OUT_FILE)
-bbox = top.dbbox()
-print(f"wrote {OUT_FILE}: pa_detector {bbox.width():.1f} x {bbox.height():.1f} um")
+bbox = write(top, OUT_FILE)
 
 if "--png" in sys.argv:
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(OUT_FILE, True)
-    view.load_layer_props(os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    png = sys.argv[sys.argv.index("--png") + 1]
-    view.save_image(png, int(900 * bbox.width() / bbox.height()) + 40, 900)
-    print(f"wrote {png}")
+    save_png(OUT_FILE, sys.argv[sys.argv.index("--png") + 1], int(900 * bbox.width() / bbox.height()) + 40, 900)

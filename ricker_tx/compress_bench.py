@@ -260,8 +260,9 @@ def probed_circuits(folder, circuits):
     return [copy if path == tops[0] else path for path in circuits]
 
 
-def run(circuits, divisor, work=None, tapped=True):
-    folder, header, netlist = _environment()
+def run(circuits, divisor, work=None, tapped=True, netlist=None):
+    folder, header, cells = _environment()
+    netlist = netlist or cells
     if work:
         folder = folder / work
         folder.mkdir(parents=True, exist_ok=True)

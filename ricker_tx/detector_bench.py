@@ -16,6 +16,13 @@ DETECTOR = "xdetector"
 # The tap and its feed, which the loading bench takes out of a copy of the top level
 TAP_INSTANCES = ("xdetector", "xwire_det", "xcwire_det")
 SUPPLY_PROBES = (("vcc", DETECTOR), ("en", DETECTOR))
+
+# REFERENCE WITHOUT THE DETECTOR
+# pa_match_out as it was tuned for the same load with no tap on the port. The loading bench
+# compares against the amplifier without the detector, not against the tapped network with
+# the tap taken off, which is detuned and would charge the retune to the detector.
+MATCH = "pa_match_out"
+UNTAPPED_MATCH = {"xlseries": "l=49p", "xcshunt": "w=8.21u l=8.21u", "xcblock": "w=18.65u l=18.65u"}
 SUPPLY_CURRENTS = ("i(v.xdut.vprobe_vcc)", "i(v.xdut.vprobe_en)")
 
 QUIET_STOP = 20e-9
@@ -52,6 +59,31 @@ def untapped(text, instances=TAP_INSTANCES):
     if missing:
         raise BenchError(f"the top level has no {', '.join(missing)}")
     return "\n".join(kept) + "\n"
+
+
+def untapped_match(text, values=UNTAPPED_MATCH, cell=MATCH):
+    """The netlist with the elements of one subcircuit given other sizes."""
+    lines, inside, changed = text.splitlines(), False, set()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword in values:
+            if keyword in changed:
+                raise BenchError(f"{cell} holds {keyword} twice")
+            body = line.split(";")[0].split()
+            sized = [word for word in body if "=" not in word]
+            lines[number] = " ".join(sized + values[keyword].split())
+            changed.add(keyword)
+    missing = sorted(set(values) - changed)
+    if missing:
+        raise BenchError(f"the netlist's {cell} has no {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
 
 
 def top_file(circuits):
@@ -166,8 +198,10 @@ def settling(folder, header, netlist, circuits, divisor):
 
 def loading(folder, header, netlist, circuits, divisor):
     bare = _top_copy(folder, "ricker_tx_untapped.spice", untapped(top_file(circuits).read_text()), circuits)
+    cells = folder / "cells_untapped.spice"
+    cells.write_text(untapped_match(Path(netlist).read_text()))
     tapped = compress_bench.run(circuits, divisor, work="tapped")["op1db_dbm"]
-    without = compress_bench.run(bare, divisor, work="untapped", tapped=False)["op1db_dbm"]
+    without = compress_bench.run(bare, divisor, work="untapped", tapped=False, netlist=cells)["op1db_dbm"]
     return {"op1db_tapped_dbm": tapped, "op1db_untapped_dbm": without,
             "det_loading_db": abs(tapped - without)}
 

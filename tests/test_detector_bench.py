@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -71,17 +73,43 @@ def test_sliding_average_of_a_ramp_lags_by_half_the_window():
 
 # LOADING
 
-def test_loading_compares_the_tapped_and_untapped_netlists(tmp_path, monkeypatch):
+CELLS = """.subckt pa_match_out c rf vcc vss
+xlseries c mid ind_q15 l=50.6p                       ; series arm
+xcshunt mid vss cap_cmim w=7.23u l=7.23u             ; 80 fF shunt arm
+xcblock mid rf cap_cmim w=20.38u l=20.38u
+.ends pa_match_out
+.subckt other a b
+xcshunt a b cap_cmim w=1u l=1u
+.ends other
+"""
+
+
+def test_untapped_match_gives_the_match_its_sizes_without_the_tap():
+    lines = detector_bench.untapped_match(CELLS).splitlines()
+    assert lines[1] == "xlseries c mid ind_q15 l=49p"
+    assert lines[2] == "xcshunt mid vss cap_cmim w=8.21u l=8.21u"
+    assert lines[3] == "xcblock mid rf cap_cmim w=18.65u l=18.65u"
+    assert lines[6] == "xcshunt a b cap_cmim w=1u l=1u"
+
+
+def test_untapped_match_without_an_element_fails():
+    with pytest.raises(BenchError, match="xcblock"):
+        detector_bench.untapped_match(CELLS.replace("xcblock", "xcother"))
+
+
+def test_loading_compares_against_the_amplifier_without_the_detector(tmp_path, monkeypatch):
     top = tmp_path / "ricker_tx.spice"
     top.write_text(TOP)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
     calls = []
 
-    def fake_run(circuits, divisor, work=None, tapped=True):
-        text = circuits[0].read_text()
-        calls.append((work, tapped, "xdetector" in text))
+    def fake_run(circuits, divisor, work=None, tapped=True, netlist=None):
+        match = Path(netlist or cells).read_text().splitlines()[1]
+        calls.append((work, tapped, "xdetector" in circuits[0].read_text(), match.split(";")[0].split()[-1]))
         return {"op1db_dbm": 7.50 if tapped else 7.56}
 
     monkeypatch.setattr(detector_bench.compress_bench, "run", fake_run)
-    figures = detector_bench.loading(tmp_path, None, None, [top], 64)
-    assert calls == [("tapped", True, True), ("untapped", False, False)]
+    figures = detector_bench.loading(tmp_path, None, cells, [top], 64)
+    assert calls == [("tapped", True, True, "l=50.6p"), ("untapped", False, False, "l=49p")]
     assert figures["det_loading_db"] == pytest.approx(0.06)

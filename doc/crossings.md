@@ -43,11 +43,11 @@ moved from the quarter before.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot_low | passives_slow | passives_fast | capacitors_typical | capacitors_slow | Met |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| s21_center (dB) | at least 13 | CI | CI | CI | CI | 23.06 | 30.32 | 15.28 | 29.75 | CI | yes |
-| s21_band (dB) | at least 10 | CI | CI | CI | CI | 22.55 | 30.31 | 14.68 | 29.55 | CI | yes |
-| s11_band (dB) | at most -8 | CI | CI | CI | CI | -12.29 | -15.03 | -14.06 | -11.23 | CI | yes |
-| s22_band (dB) | at most -5 | CI | CI | CI | CI | -7.28 | -10.73 | -7.26 | -9.64 | CI | yes |
-| mu | at least 1.05 (1.10 aimed) | CI | CI | CI | CI | 1.201 | 1.160 | 1.201 | 1.192 | CI | yes |
+| s21_center (dB) | at least 13 | CI | CI | CI | CI | 23.05 | 30.32 | 15.27 | 29.75 | CI | yes |
+| s21_band (dB) | at least 10 | CI | CI | CI | CI | 22.55 | 30.30 | 14.68 | 29.54 | CI | yes |
+| s11_band (dB) | at most -8 | CI | CI | CI | CI | -12.31 | -14.93 | -14.05 | -11.20 | CI | yes |
+| s22_band (dB) | at most -5 | CI | CI | CI | CI | -7.31 | -10.94 | -7.28 | -9.79 | CI | yes |
+| mu | at least 1.05 (1.10 aimed) | CI | CI | CI | CI | 1.177 | 1.140 | 1.176 | 1.169 | CI | yes |
 | nyquist | at most 0 | CI | CI | CI | CI | 0 | 0 | 0 | 0 | CI | yes |
 | gain_tran (dB) | at least 13 | CI | CI | CI | CI | 23.03 | 30.26 | 15.25 | 29.69 | CI | yes |
 | highest reference collector (V) | under 0.9 when cold | 0.849 | 0.811 | 0.894 | 0.876 | 0.787 | 0.877 | 0.810 | 0.876 | 0.876 | yes |
@@ -58,20 +58,24 @@ moved from the quarter before.
 
 "CI" marks a figure that `signoff run` judges at that corner on every landing, so this run does
 not repeat it. capacitors_slow is one of the CI corners now, and the same run gave it S21 of
-30.67 dB, mu of 1.138 at 45 GHz and no encirclement. A negative mirror error means the output
+30.67 dB, mu of 1.135 at 45 GHz and no encirclement. A negative mirror error means the output
 gives less than its set current. The 0.9 V bound on a cold reference collector is the
 specification's. The 3% bound on the mirror is the one that the bias design works to at
 slow_cold, and it is not a specification row.
 
-Every figure comes from one `make crossings` on the circuits of commit 0eb1b7d, with pa_core
-from its extracted layout and every other block from its schematic. That is `signoff sim
+Every figure comes from one `make crossings` on the circuits of commit f2e329b, with the
+detector's tap and the retuned pa_match_out in place, pa_core and pa_detector from their
+extracted layouts and every other block from its schematic. That is `signoff sim
 benches/crossings.toml sparams stability function bias --corner
 fast_hot_low,passives_slow,passives_fast,capacitors_typical,capacitors_slow -j 2` and
 `signoff sim benches/crossings.toml bias --corner typ,slow_hot,slow_cold,fast_cold -j 2`.
 
 No block stops working and no row of the specification is missed at any crossing. mu is at
-least 1.138 in both inductor loss forms with no encirclement, and S21 at 61.5 GHz is 2.3 dB over
-its limit at passives_fast, the least of the crossings. The mirror misses the 3% that the bias
+least 1.134 with no encirclement, and S21 at 61.5 GHz is 2.3 dB over its limit at passives_fast,
+the least of the crossings. Against the run of commit 0eb1b7d without the tap, the tap and the
+retune cost 0.01 dB of S21 and 0.02 dB of s22_band at passives_fast, and up to 0.025 of mu
+(1.201 to 1.176 at fast_hot_low and passives_fast, 1.160 to 1.140 at passives_slow). The bias
+figures did not move. The mirror misses the 3% that the bias
 design works to: it gives 4.1% less than set at slow_cold and 4.7% more at passives_slow. The
 short L = 0.9 um mirror of the power-down mode widened its spread across corners, and the idle
 currents stay within 3.9 to 4.5, 15.3 to 18.0 and 15.1 to 17.6 mA. It stands in
