@@ -41,6 +41,10 @@ radc_ref ref 0 1meg
 # The default reltol of 1e-3 lets the rectified bias current drift and moves the gain near
 # compression by most of a dB, so the runs use 1e-4, which agrees with 1e-5 to 0.02 dB.
 RELTOL = 1e-4
+# The operating point goes straight to gmin stepping. Its first direct Newton attempt fails on
+# this circuit at every corner, and with the extracted detector at slow_hot that failed
+# attempt also prints a singular-matrix warning, which the benches refuse.
+OPTIONS = f"reltol={RELTOL:g} noopiter"
 # The search stops past the input P1dB of the corner that compresses last (slow_hot at
 # 1.32 V, about -8 dBm with the core's ground carried). Driven further, the kit's HBT stalled
 # ngspice's step control at fast_cold (-5 dBm, 13 dB past P1dB there in an earlier cut).
@@ -90,7 +94,7 @@ def deck(header, netlist, circuits, levels_pwl, stop, tmax, raw_name, saved, har
     lines.append("+ )")
     lines.append(f"bdrive src 0 v = v(env) * {carrier}")
     saves = [re.sub(r"^i\((v\..*)\)$", r"\1#branch", name) for name in saved]
-    lines += ["", f".options reltol={RELTOL:g}", "", ".control", "set num_threads=1", "set filetype=binary",
+    lines += ["", f".options {OPTIONS}", "", ".control", "set num_threads=1", "set filetype=binary",
               "save " + " ".join(saves),
               f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
               f"write {raw_name}", "quit", ".endc", ".end", ""]
