@@ -332,7 +332,7 @@ def read_curve_source(path):
         lines = Path(path).read_text().splitlines()
     except (detector.DetectorError, OSError) as error:
         raise DatasheetError(str(error)) from error
-    sources = [line[1:].strip() for line in lines if line.startswith("# From ")]
+    sources = [line[len("# From "):].strip().rstrip(".") for line in lines if line.startswith("# From ")]
     if len(sources) != 1:
         raise DatasheetError(f"{path}: no single '# From' line naming the run of the curve")
     return curve, sources[0]
@@ -763,7 +763,7 @@ def document(inputs, data):
         "## Output power detector",
         "det and ref are DC levels, and det − ref reads the power delivered at rfout. The nominal "
         "curve is committed in `ricker_tx/detector_curve.csv` and every corner is read through it, "
-        f"with no trim. It was made by `make detector_curve` ({data['curve_source']}). The points are "
+        f"with no trim. It was made by `make detector_curve` from {data['curve_source']}. The points are "
         "the compress bench's long-held levels at each corner from the run above "
         f"({TRANSISTOR_SOURCE}). The det_error, det_loading, det_settling and det_current rows above "
         "are the project's own, and det_range is judged on the drawn block alone by its own "
@@ -772,7 +772,7 @@ def document(inputs, data):
 
         "## Load pull and core",
         "The load-pull contours were drawn by `make loadpull` from the output stage alone on its "
-        "schematic, and the README's section Output network and load pull names the run. The picture "
+        "schematic, and the README's section Output network and load pull names the run. The pictures "
         "of the drawn core and of the detector were made by `make layout-png` from `layout/pa_core.py` "
         "and `layout/pa_detector.py`.",
         "![Load-pull contours](loadpull.png)",
@@ -844,7 +844,7 @@ def write(inputs, data):
                            staging / PLOTS["constellation"], f"{run}; model")
         plot_wake(plt, data["wake"], staging / PLOTS["wake"], f"{run}; {TRANSISTOR_SOURCE}")
         plot_detector(plt, data["curve"], data["readings"], staging / PLOTS["detector"],
-                      f"{run}; points {TRANSISTOR_SOURCE}; curve {data['curve_source']}")
+                      f"{run}; points {TRANSISTOR_SOURCE}; curve from {data['curve_source']}")
         (staging / "datasheet.md").write_text(text)
 
         # The markdown moves last, so a datasheet never points at plots that are not there

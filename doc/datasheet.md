@@ -11,11 +11,12 @@ resistor whose drop grows with the rectified current, and the output network pre
 10.75 + j3.26 ohm, the load that a transient load pull chose. The driver and output stages with
 their references form pa_core, which is drawn, checked and extracted. All circuits are
 hand-written SPICE run in ngspice 45. An `en` input, high for on, switches the whole amplifier
-off from pa_bias and wakes it within about 120 ns (see the notes "Power-down mode").
+off from pa_bias and wakes it within about 120 ns (see the notes "Power-down mode"). A drawn
+power detector at the antenna port, pa_detector, gives the delivered power as det − ref.
 
-The results, model figures and plots below come from the signoff run in `build/signoff/ricker_tx`, whose verdict was SIGNOFF OPEN. Its report was written at 2026-12-23 02:49 UTC. The run was made from commit 8d23038. The 21 input files that the run's report lists have the same hash in that tree.
+The results, model figures and plots below come from the signoff run in `build/signoff/ricker_tx`, whose verdict was SIGNOFF OPEN. Its report was written at 2026-12-23 08:34 UTC. The run was made from commit bae297c. The 23 input files that the run's report lists have the same hash in that tree.
 
-In that run pa_core was simulated from its extracted layout (capacitance only) and every other block from its schematic. signoff labels such rows "schematic", because not every block is extracted, so this datasheet labels them "extracted core, schematic elsewhere". The model rows judge the behavioural model.
+In that run pa_core and pa_detector were simulated from their extracted layouts (capacitance only) and every other block from its schematic. signoff labels such rows "schematic", because not every block is extracted, so this datasheet labels them "extracted core and detector, schematic elsewhere". The model rows judge the behavioural model.
 
 ## Pins
 
@@ -27,6 +28,8 @@ In that run pa_core was simulated from its extracted layout (capacitance only) a
 | `iref` | bias | a 100 uA reference current is sunk from this pin to ground |
 | `en` | control | 1.2 V CMOS enable, high for on |
 | `vss` | ground | ground and substrate |
+| `det` | output | output power detector, read as det - ref by an ADC input (1 pF, 1 Mohm) |
+| `ref` | output | the detector's replica level, no RF |
 
 Every testbench feeds vcc through 0.5 nH and 0.2 ohm (bond wire and pad), sinks the reference current through a source with 1 Mohm across it, drives en through 1 kohm, and ends both RF ports in 50 ohm.
 
@@ -46,28 +49,33 @@ Rows that are judged at another supply or over mismatch samples say so in the ro
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | capacitors_slow | typ, 8 samples | Unit | Source |
 |---|---|---|---|---|---|---|---|---|---|
-| s21_center | at least 13 | 23 | 16.3 | 21.4 | 28.7 | 30.7 |  | dB | extracted core, schematic elsewhere |
-| s21_band | at least 10 | 22.5 | 15.2 | 20.7 | 28.3 | 30.6 |  | dB | extracted core, schematic elsewhere |
-| s11_band | at most -8 | -14.4 | -21 | -16.6 | -9.79 | -12.6 |  | dB | extracted core, schematic elsewhere |
-| s22_band | at most -5 | -8.71 | -8.51 | -9.6 | -8.33 | -10.6 |  | dB | extracted core, schematic elsewhere |
-| mu | at least 1.05 | 1.18 | 1.15 | 1.16 | 1.21 | 1.14 |  |  | extracted core, schematic elsewhere |
-| nyquist | at most 0 | 0 | 0 | 0 | 0 | 0 |  |  | extracted core, schematic elsewhere |
-| op1db | at least 2 | 7.6 | 4.33 | 4.9 | 10.8 | 9.72 |  | dBm | extracted core, schematic elsewhere |
-| vc_peak | at most 1.6 | 1.47 | 1.43 | 1.43 | 1.54 | 1.56 |  | V | extracted core, schematic elsewhere |
-| pdc_quiescent | at most 50 | 48.5 |  |  |  |  |  | mW | extracted core, schematic elsewhere |
-| pae (stretch) | at least 6 | 8.71 |  |  |  |  |  | % | extracted core, schematic elsewhere |
-| gain_tran | at least 13 | 22.9 | 16.2 | 21.4 | 28.7 | 30.6 |  | dB | extracted core, schematic elsewhere |
-| op1db_mismatch | at least 2 |  |  |  |  |  | 7.43 | dBm | extracted core, schematic elsewhere |
-| evm | at most -22 | -37.9 | -37.5 | -38.7 | -36.5 | -38.2 |  | dB | model |
-| model_p1db | at most 1 | 0.0706 | 0.0826 | 0.28 | 0.89 | 0.0171 |  | dB | model |
-| oip3 (stretch) | at least 10 | 15.4 | 13.5 | 15.3 | 19.2 | 18.9 |  | dBm | model |
-| model_op1db | at least 2 | 7.43 | 4.2 | 5.11 | 9.87 | 9.45 |  | dBm | model |
-| driver_peak | at most 1.6 | 1.42 | 1.37 | 1.38 | 1.49 | 1.39 |  | V | extracted core, schematic elsewhere |
-| pd_current | at most 10 | 1.21 | 1.16 | 1.08 | 1.34 | 1.34 |  | uA | extracted core, schematic elsewhere |
-| wake_up | at most 200 | 87.1 | 115 | 95 | 54.7 | 64.3 |  | ns | extracted core, schematic elsewhere |
-| shut_down | at most 200 | 14.9 | 20.2 | 19.8 | 10.5 | 10.5 |  | ns | extracted core, schematic elsewhere |
-| pd_isolation | at most -30 | -25.8 | -26.2 | -25.1 | -27.1 | -25.3 |  | dB | extracted core, schematic elsewhere |
-| mode_peak | at most 1.6 |  |  |  | 1.55 |  |  | V | extracted core, schematic elsewhere |
+| s21_center | at least 13 | 23 | 16.3 | 21.4 | 28.7 | 30.7 |  | dB | extracted core and detector, schematic elsewhere |
+| s21_band | at least 10 | 22.5 | 15.2 | 20.7 | 28.3 | 30.6 |  | dB | extracted core and detector, schematic elsewhere |
+| s11_band | at most -8 | -14.4 | -21 | -16.5 | -9.81 | -12.5 |  | dB | extracted core and detector, schematic elsewhere |
+| s22_band | at most -5 | -8.82 | -8.69 | -9.81 | -8.38 | -10.8 |  | dB | extracted core and detector, schematic elsewhere |
+| mu | at least 1.05 | 1.16 | 1.13 | 1.14 | 1.17 | 1.13 |  |  | extracted core and detector, schematic elsewhere |
+| nyquist | at most 0 | 0 | 0 | 0 | 0 | 0 |  |  | extracted core and detector, schematic elsewhere |
+| op1db | at least 2 | 7.57 | 4.32 | 4.9 | 10.7 | 9.6 |  | dBm | extracted core and detector, schematic elsewhere |
+| vc_peak | at most 1.6 | 1.48 | 1.44 | 1.45 | 1.54 | 1.57 |  | V | extracted core and detector, schematic elsewhere |
+| pdc_quiescent | at most 50 | 48.5 |  |  |  |  |  | mW | extracted core and detector, schematic elsewhere |
+| pae (stretch) | at least 6 | 8.66 |  |  |  |  |  | % | extracted core and detector, schematic elsewhere |
+| gain_tran | at least 13 | 22.9 | 16.2 | 21.4 | 28.7 | 30.6 |  | dB | extracted core and detector, schematic elsewhere |
+| op1db_mismatch | at least 2 |  |  |  |  |  | 7.4 | dBm | extracted core and detector, schematic elsewhere |
+| evm | at most -22 | -37.9 | -37.6 | -38.7 | -36.5 | -37.8 |  | dB | model |
+| model_p1db | at most 1 | 0.0663 | 0.0806 | 0.265 | 0.888 | 0.263 |  | dB | model |
+| oip3 (stretch) | at least 10 | 15.4 | 13.5 | 15.3 | 19.2 | 17.2 |  | dBm | model |
+| model_op1db | at least 2 | 7.41 | 4.19 | 5.11 | 9.84 | 9.08 |  | dBm | model |
+| driver_peak | at most 1.6 | 1.41 | 1.37 | 1.38 | 1.49 | 1.39 |  | V | extracted core and detector, schematic elsewhere |
+| pd_current | at most 10 | 1.21 | 1.16 | 1.08 | 1.34 | 1.34 |  | uA | extracted core and detector, schematic elsewhere |
+| wake_up | at most 200 | 87 | 115 | 94.9 | 54.7 | 64.3 |  | ns | extracted core and detector, schematic elsewhere |
+| shut_down | at most 200 | 14.2 | 21.1 | 19.5 | 10.6 | 10.6 |  | ns | extracted core and detector, schematic elsewhere |
+| pd_isolation | at most -30 | -25.7 | -26.1 | -25.1 | -27.1 | -25.2 |  | dB | extracted core and detector, schematic elsewhere |
+| mode_peak | at most 1.6 |  |  |  | 1.55 |  |  | V | extracted core and detector, schematic elsewhere |
+| det_error | at most 1.5 | 0.217 | 0.549 | 0.26 | 0.768 | 1.21 |  | dB | extracted core and detector, schematic elsewhere |
+| det_error_mismatch | at most 1.5 |  |  |  |  |  | 0.4 | dB | extracted core and detector, schematic elsewhere |
+| det_loading | at most 0.1 |  | 0.0104 |  | 0.0382 |  |  | dB | extracted core and detector, schematic elsewhere |
+| det_settling | at most 10 | 3.76 | 5.76 |  |  |  |  | ns | extracted core and detector, schematic elsewhere |
+| det_current | at most 100 | 58.5 | 45.4 | 34.3 | 77 | 77 |  | uA | extracted core and detector, schematic elsewhere |
 
 Where a row is judged at another supply or over samples, the worst value is shown. A blank cell is a corner at which the row is not judged, and "not measured" is a row that the run did not produce.
 
@@ -95,10 +103,15 @@ Where a row is judged at another supply or over samples, the worst value is show
 | shut_down | time from en falling until the vcc current stays under 10 uA, transistors |
 | pd_isolation | S21 from 58 to 65 GHz with en low, transistors |
 | mode_peak | output collector peak through wake-up and shut-down with the input P1dB drive applied, transistors, at vdd = 1.32 |
+| det_error | output power read by the detector through the nominal curve, error against the transistors' from 0 dBm to P1dB |
+| det_error_mismatch | detector reading error from 0 dBm to P1dB over mismatch samples, typical corner, transistors, 8 samples |
+| det_loading | output P1dB with the detector against the amplifier without it, whose pa_match_out is tuned for no tap, transistors |
+| det_settling | time for the detector reading to come within 0.5 dB of its final value after a 10 dB drive step, transistors |
+| det_current | detector supply current with en high and no drive, transistors |
 
 ## Gain and AM-PM
 
-The points are the model bench's transistor sweeps at each corner's own supply (extracted core, schematic elsewhere), and the lines are the fitted model at that supply. Both come from the run above. Phase is shown as its change from the lowest drive of each curve.
+The points are the model bench's transistor sweeps at each corner's own supply (extracted core and detector, schematic elsewhere), and the lines are the fitted model at that supply. Both come from the run above. Phase is shown as its change from the lowest drive of each curve.
 
 ![Gain and output power](datasheet_gain.png)
 
@@ -112,23 +125,23 @@ The model is memoryless. Its AM-AM is Rapp's with a third-order term, A_out = g�
 |---|---|---|---|---|---|---|
 | vdd0 | V | 1.2 | 1.08 | 1.08 | 1.32 | 1.32 |
 | gain (g0) | V/V | 14 | 6.49 | 11.8 | 27.2 | 34.1 |
-| gain_per_volt (g1) | 1/V | 5.9 | 3.73 | 9.2 | 10.2 | 13.2 |
-| saturation_v (s0) | V | 7.25 | 1.07 | 2.19 | 2.02 | 4.66 |
-| saturation_per_volt (s1) | V/V | 13.7 | 0.759 | 0.938 | 1.39 | 38.2 |
-| smoothness (p) |  | 0.642 | 0.975 | 11.1 | 1.36 | 2.79 |
-| cubic_per_v2 (k3) | 1/V² | -18.6 | 2.3 | -36.9 | -29.3 | -114 |
-| alpha_rad_per_v2 (α) | rad/V² | 19.3 | 4.82 | 15.9 | 118 | 106 |
-| beta_per_v2 (β) | 1/V² | 404 | 69.9 | 130 | 5.08e+03 | 2.47e+03 |
+| gain_per_volt (g1) | 1/V | 5.91 | 3.74 | 9.2 | 10.3 | 13.2 |
+| saturation_v (s0) | V | 8.3 | 1.08 | 2.25 | 1.96 | 395 |
+| saturation_per_volt (s1) | V/V | 17.1 | 0.773 | 0.914 | 1.34 | 2.51e+03 |
+| smoothness (p) |  | 0.627 | 0.977 | 11.5 | 1.38 | 0.359 |
+| cubic_per_v2 (k3) | 1/V² | -19.7 | 2.02 | -36.8 | -28.3 | -104 |
+| alpha_rad_per_v2 (α) | rad/V² | 20.2 | 4.89 | 16.2 | 123 | 109 |
+| beta_per_v2 (β) | 1/V² | 450 | 71.7 | 134 | 5.66e+03 | 2.59e+03 |
 | input_limit_v (A_max) | V | 0.0891 | 0.141 | 0.0708 | 0.0708 | 0.0447 |
 
 | Figure | Unit | typ | slow_hot | slow_cold | fast_cold | capacitors_slow |
 |---|---|---|---|---|---|---|
-| EVM at 6 dB under P1dB, model | dB | -37.9 | -37.5 | -38.7 | -36.5 | -38.2 |
-| output P1dB, model against transistors | dB | 0.0706 | 0.0826 | 0.28 | 0.89 | 0.0171 |
-| output P1dB, transistors | dBm | 7.5 | 4.28 | 4.83 | 10.8 | 9.44 |
-| output P1dB, model | dBm | 7.43 | 4.2 | 5.11 | 9.87 | 9.45 |
-| small-signal gain, transistors | dB | 22.9 | 16.2 | 21.4 | 28.7 | 30.7 |
-| OIP3, model | dBm | 15.4 | 13.5 | 15.3 | 19.2 | 18.9 |
+| EVM at 6 dB under P1dB, model | dB | -37.9 | -37.6 | -38.7 | -36.5 | -37.8 |
+| output P1dB, model against transistors | dB | 0.0663 | 0.0806 | 0.265 | 0.888 | 0.263 |
+| output P1dB, transistors | dBm | 7.47 | 4.27 | 4.84 | 10.7 | 9.34 |
+| output P1dB, model | dBm | 7.41 | 4.19 | 5.11 | 9.84 | 9.08 |
+| small-signal gain, transistors | dB | 22.9 | 16.2 | 21.4 | 28.7 | 30.6 |
+| OIP3, model | dBm | 15.4 | 13.5 | 15.3 | 19.2 | 17.2 |
 
 The constellation below is the typical corner's 16-QAM signal through the model at the EVM drive, with the best complex gain removed (EVM -37.9 dB).
 
@@ -136,7 +149,7 @@ The constellation below is the typical corner's 16-QAM signal through the model 
 
 ## S-parameters
 
-The two-port comes from two AC runs of the amplifier from 1 to 130 GHz (extracted core, schematic elsewhere). Each corner's Touchstone file (50 ohm, 259 points) is written by the sparams bench beside its raw files in the run folder.
+The two-port comes from two AC runs of the amplifier from 1 to 130 GHz (extracted core and detector, schematic elsewhere). Each corner's Touchstone file (50 ohm, 259 points) is written by the sparams bench beside its raw files in the run folder.
 
 | Corner | Touchstone file in the run folder |
 |---|---|
@@ -152,17 +165,25 @@ The two-port comes from two AC runs of the amplifier from 1 to 130 GHz (extracte
 
 ## Power-down
 
-en is a 1.2 V CMOS input, high for on. With en low the mirror's gate line is pulled to its rail and every reference node to vss, and the bias reference current is expected to be off with it. The wake bench raises en through 1 kohm with 100 ps edges and ramps the reference current with it over 1 ns, with no drive. The plot shows the vcc current from that run at each corner (extracted core, schematic elsewhere). The pd_current, wake_up, shut_down, pd_isolation and mode_peak rows above are the project's own.
+en is a 1.2 V CMOS input, high for on. With en low the mirror's gate line is pulled to its rail and every reference node to vss, and the bias reference current is expected to be off with it. The wake bench raises en through 1 kohm with 100 ps edges and ramps the reference current with it over 1 ns, with no drive. The plot shows the vcc current from that run at each corner (extracted core and detector, schematic elsewhere). The pd_current, wake_up, shut_down, pd_isolation and mode_peak rows above are the project's own.
 
 ![Wake-up and shut-down](datasheet_wake.png)
 
+## Output power detector
+
+det and ref are DC levels, and det − ref reads the power delivered at rfout. The nominal curve is committed in `ricker_tx/detector_curve.csv` and every corner is read through it, with no trim. It was made by `make detector_curve` from build/signoff/pa_detector_curve/spec/range/typ/range.csv, extracted layout. The points are the compress bench's long-held levels at each corner from the run above (extracted core and detector, schematic elsewhere). The det_error, det_loading, det_settling and det_current rows above are the project's own, and det_range is judged on the drawn block alone by its own configuration, `signoff/pa_detector.toml`.
+
+![Detector reading](datasheet_detector.png)
+
 ## Load pull and core
 
-The load-pull contours were drawn by `make loadpull` from the output stage alone on its schematic, and the README's section Output network and load pull names the run. The picture of the drawn core was made by `make layout-png` from `layout/pa_core.py`.
+The load-pull contours were drawn by `make loadpull` from the output stage alone on its schematic, and the README's section Output network and load pull names the run. The pictures of the drawn core and of the detector were made by `make layout-png` from `layout/pa_core.py` and `layout/pa_detector.py`.
 
 ![Load-pull contours](loadpull.png)
 
 ![Drawn core](pa_core_layout.png)
+
+![Drawn detector](pa_detector_layout.png)
 
 ## Open items
 
@@ -173,3 +194,4 @@ These rows stand in `signoff/pending`. Each is still run and printed.
 | `ricker_tx:spec:pd_isolation` | with en low the off stages pass -25.2 to -27.1 dB at the five CI corners (scratch runs of the isolation bench on the circuits of commit 0eb1b7d) through their collector-base capacitance and the tuned matches; of four recorded attempts a 20 um shunt switch at the pre-driver base met the row at -31.6 dB worst for 0.44 dB of S21 at slow_hot, but put two encirclements on the driver's input loop near 73 GHz at fast_cold, so it was not adopted, see doc/failures/power-down-isolation.md |
 | `pdc_margin` | quiescent power at typ is 48.5 mW, 1.5 mW under the specification's 50 mW, and twelve scratch mismatch samples of an earlier mirror spread it from 44.2 to 52.4 mW; the row judges the nominal corner, which is met, and no power has been taken out yet |
 | `mirror_error` | the mirror outputs give 4.1% less than set at slow_cold and 4.7% more at passives_slow (make crossings on commit 0eb1b7d), over the 3% that the bias design works to, since the power-down mode moved the mirror to L = 0.9 um; no specification row judges it and the idle currents stay within 3.9 to 4.5, 15.3 to 18.0 and 15.1 to 17.6 mA |
+| `ci_time` | the .ci/run of commit bae297c took 1 h 22 min of wall time and 26,517 s of CPU on 8 cores, over the hour budgeted for it; the detector made each compress run slower (14,217 s for the eighteen runs against 9,180 s before it), and det_loading, which signoff reached last, runs its two compress runs one after the other; starting det_loading first and running its two compress runs side by side have not been tried |
