@@ -306,19 +306,12 @@ def read_detector(run, corner):
     if not finals:
         raise DatasheetError(f"{folder}: no final*.csv from the compress bench")
     path = finals[-1]
-    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
-    header = lines[0].split(",") if lines else []
-    missing = [name for name in DETECTOR_COLUMNS if name not in header]
-    if missing:
-        raise DatasheetError(f"{path}: no column {', '.join(missing)}")
-    columns = [header.index(name) for name in DETECTOR_COLUMNS]
-    points = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(header):
-            raise DatasheetError(f"{path} line {number}: {len(fields)} fields, the header has {len(header)}")
-        points.append(_finite_numbers([fields[k] for k in columns], 2, f"{path} line {number}"))
-    points = np.array(points).reshape(-1, 2)
+    try:
+        points = np.column_stack(detector.read_table(path, DETECTOR_COLUMNS))
+    except detector.DetectorError as error:
+        raise DatasheetError(str(error)) from error
+    if not np.all(np.isfinite(points)):
+        raise DatasheetError(f"{path}: a level holds NaN or infinity")
     points = points[points[:, 0] >= DETECTOR_LOWEST_DBM]
     if len(points) < 2:
         raise DatasheetError(f"{path}: fewer than two levels at or over {DETECTOR_LOWEST_DBM:g} dBm")

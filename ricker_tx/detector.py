@@ -8,10 +8,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from ricker_tx import rawfile
-
-FREQUENCY = 61.5e9
-R0 = 50.0
+from ricker_tx import compress, rawfile
+from ricker_tx.compress import FREQUENCY
 
 # LEVEL PLAN
 # One quiet level, then the port powers. The detector's input pulls the port about 0.2 dB under
@@ -53,18 +51,18 @@ class Level:
         return 0.0 if self.power_dbm is None else emf_peak(self.power_dbm)
 
 
-def port_peak(power_dbm):
-    """Peak voltage of port power power_dbm into 50 ohm."""
-    return float(np.sqrt(2 * R0 * 1e-3 * 10 ** (power_dbm / 10)))
-
-
 def emf_peak(power_dbm):
     """EMF behind 50 ohm that puts the port voltage of power_dbm across the 50 ohm load."""
-    return 2 * port_peak(power_dbm)
+    return float(compress.emf_peak(power_dbm))
+
+
+def port_peak(power_dbm):
+    """Peak voltage of port power power_dbm into 50 ohm."""
+    return emf_peak(power_dbm) / 2
 
 
 def port_dbm(amplitude):
-    return float(10 * np.log10(amplitude**2 / (2 * R0) / 1e-3))
+    return float(compress.load_power_dbm(amplitude))
 
 
 def plan():
@@ -292,7 +290,7 @@ def _numbers(path, table):
     return header, np.array(rows, dtype=float).reshape(-1, len(header))
 
 
-def _read_table(path, columns):
+def read_table(path, columns):
     path = Path(path)
     try:
         table = path.read_text()
@@ -323,7 +321,7 @@ def make_curve(power_dbm, reading_v, source="curve"):
 
 def read_curve(path=CURVE):
     """The nominal curve (port power in dBm, det - ref in V) from its committed file."""
-    power, reading = _read_table(path, ["port_dbm", "det_ref_v"])
+    power, reading = read_table(path, ["port_dbm", "det_ref_v"])
     return make_curve(power, reading, str(path))
 
 
@@ -368,7 +366,7 @@ def _run_kind(folder):
 
 def write_curve(folder, out):
     source, kind = _run_kind(folder)
-    power, reading = _read_table(source, ["port_dbm", "det_ref_v"])
+    power, reading = read_table(source, ["port_dbm", "det_ref_v"])
     curve = make_curve(power, reading, str(source))
     schematic = kind == "schematic"
     lines = ["# Nominal curve of pa_detector at typ, port power against det - ref. Generated, not edited.",

@@ -427,8 +427,8 @@ detector's command benches. The range bench's time is the user CPU of its `signo
 
 In the `.ci/run` of commit bae297c the eighteen compress runs (five corners, each again at
 1.32 V, and eight mismatch samples) printed 676 to 952 s each, 14,217 s in all, against 449 to
-728 s and 9,180 s before the detector. The detector's eight npn13G2 and its chains add to every
-step of the amplifier's transient. A compress run is now over its 180 s budget by 276 to 429%.
+728 s and 9,180 s before the detector. The detector adds eight npn13G2 and its chains to every
+step of the amplifier's transient, and the slowdown was not split further. A compress run is now over its 180 s budget by 276 to 429%.
 It holds two reference levels and about eight grid levels for 11 ns each, and the two levels
 around P1dB for 26 ns, at a step of T/64. The five model runs took 485 to 583 s (2,651 s), the
 model fault's five reruns 2,481 s, det_loading's four compress runs 2,560 s, det_settling 299

@@ -6,7 +6,9 @@ in the search run of the compress staircase, and the benches refuse any run whos
 that line. The node is the third of the bias diodes' rsil emitter chain in the extracted block.
 
 ## Cause
-An operating point with only the op command on the same search deck showed the warning in
+An operating point with only the op command on a copy of the same search deck (scratch
+det_loading run at slow_hot on the circuits of commit 8acdb23, extracted core and detector)
+showed the warning in
 ngspice's first direct Newton attempt, together with r3_cmc warnings that the resistors' inner
 voltages exceeded vmax. That attempt does not converge on this circuit at any corner: the op of
 the search deck at typ, fast_cold, slow_cold and capacitors_slow also falls back to dynamic gmin
